@@ -1,5 +1,4 @@
 sense amplifier offset before trim
-.include /tmp/sa_work/params.inc
 .param dv=0 code=0 vcm={vdd-0.04}
 .param t5={code<0?0:vdd} mag={abs(code)}
 .param t0={floor(mag/1)-2*floor(mag/2)>0.5?vdd:0}

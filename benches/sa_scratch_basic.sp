@@ -43,6 +43,5 @@ echo "tdr_ps = $&tdr_ps"
 meas tran vcdp find v(xsa.xcore.cdp) when v(se)=$&vddc/2 rise=1
 meas tran vcdpmin min v(xsa.xcore.cdp) from=1n to=3.4n
 meas tran vdout find v(dout) at=3.4n
-wrdata /tmp/sa_work/basic.txt v(se) v(xsa.xcore.dp) v(xsa.xcore.dn) v(xsa.xcore.q) v(xsa.xcore.qb) v(xsa.xcore.qi) v(xsa.xcore.qib) v(xsa.xcore.vlp) v(dout) v(inp) v(inn)
 .endc
 .end

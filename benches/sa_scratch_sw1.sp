@@ -23,7 +23,6 @@ tran 2p 2.7n
 meas tran t80 trig v(se) val=$&vddc/2 rise=1 targ v(dout) val=$&vddc/2 rise=1
 meas tran td trig v(se) val=$&vddc/2 rise=1 targ v(xsa.xcore.dp) val=$&vddc/2 fall=1
 meas tran vcd find v(xsa.xcore.cdp) when v(se)=$&vddc/2 rise=1
-wrdata /tmp/sa_work/sw.txt v(se) v(xsa.xcore.dp) v(xsa.xcore.q) v(xsa.xcore.qb) v(xsa.xcore.qi) v(xsa.xcore.qib) v(xsa.xcore.qlb) v(dout) v(xsa.xcore.ql)
 let t80_ps = t80*1e12
 let td_ps = td*1e12
 echo "t80_ps = $&t80_ps"
