@@ -23,8 +23,8 @@ First review of the plan
        its gate low, a crowbar of about 30 uA a side that also drains the decaps before SE.
      - The latch PMOS sources are fed from the decaps through SEB-gated headers, so no pull-up conducts while the
        nodes are held low.
-     - ``sense_delay`` prints ``i_idle_ua`` (supply current while SE is low) and ``vdecap_ratio_min`` (decap
-       voltage at SE) at every corner; ``read_energy``.
+     - ``sense_delay`` prints ``sa_idle_ua`` (supply current while SE is low) and ``decap_at_se_ratio`` (decap
+       voltage at SE over VDD) at every corner; ``read_energy``.
    * - DR2
      - breaks calibration and residual offset at every corner
      - The SA's reset and decap charge followed PREB, which calibration holds low, and SE came from the gated
@@ -95,7 +95,8 @@ Second reading of the plan
        weak to overwrite stored data, so an unwritable cell at sf_cold reads back correctly.
      - Every cell starts holding the complement of the data that the checkerboard writes, so all 64 writes must
        flip a cell.
-     - ``checkerboard`` (initial state from ``tuplatch.pattern``), and the array's own write bench.
+     - ``checkerboard`` (initial state from ``tuplatch.pattern``) at every corner. The block bench ``write``
+       (not run by CI) writes a cell from its complement through the mux.
    * - R2.2
      - freezes a wrong code
      - With no registered write enable from the logic, a user holding WE high during calibration fires the write
