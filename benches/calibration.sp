@@ -51,7 +51,7 @@ CINJN injn blb0 10f
 + v(xcol.xsa.xcore.ql)={vdd} v(xcol.xsa.xcore.qlb)=0
 
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .save v(clk) v(rst_n) v(ready) v(dout) v(xcol.se) v(xcol.blm) v(xcol.blbm)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .tran 50p 130n

@@ -34,7 +34,7 @@ RCS css cs0 1k
 .ic v(xarr.xc_0_0.q)=0 v(xarr.xc_0_0.qb)={vdd} v(xarr.xc_0_1.q)={vdd} v(xarr.xc_0_1.qb)=0
 .ic v(xarr.xc_0_2.q)=0 v(xarr.xc_0_2.qb)={vdd} v(xarr.xc_0_3.q)={vdd} v(xarr.xc_0_3.qb)=0
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .tran 2p 6.5n
 .control
 run

@@ -35,7 +35,7 @@ VBLX blx 0 dc {vdd-0.05}
 VBLBX blbx 0 dc {vdd-0.05}
 VM mx 0 dc {vdd-0.05} ac 1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .ac lin 1 10meg 10meg
 
 * Every node sits at the read's common mode, 50 mV under VDD. A 1 V ac source reads its node's

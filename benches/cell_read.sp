@@ -9,7 +9,7 @@ RWL wls wl 1k
 
 * stored 0 on the BL side
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .tran 2p 2n
 .control
 run

@@ -21,7 +21,7 @@ XRB vdd vdd vdd vdd 0 sram_cell
 ERA xra.q 0 vol='v(d) + v(xra.qb)'
 ERB xrb.qb 0 vol='v(xrb.q) - v(d)'
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .dc VD -1.4 1.4 0.005
 .control
 run

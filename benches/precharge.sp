@@ -29,7 +29,7 @@ RCS css cs0 1k
 * column 0 as left by a write of 0
 .ic v(bl0)=0 v(blm)=0 v(blb0)={vdd} v(blbm)={vdd}
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .tran 2p 4n
 .control
 run

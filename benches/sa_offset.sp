@@ -40,7 +40,7 @@ XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .ic v(xsa.xcore.ql)={vdd} v(xsa.xcore.qlb)=0 v(dout)={vdd}
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .save v(dout)
 
 .control

@@ -103,7 +103,9 @@ BSNA blb_a 0 I = v(wna) * max(0, 1 - v(se_a) / {vdd})
 BSPR bl_r 0 I = v(wpr) * max(0, 1 - v(se_r) / {vdd})
 BSNR blb_r 0 I = v(wnr) * max(0, 1 - v(se_r) / {vdd})
 
-.ic v(xa.xc0.q)={vdd} v(xa.xc0.qb)=0 v(xa.xc1.q)=0 v(xa.xc1.qb)={vdd} v(xa.xc2.q)={vdd} v(xa.xc2.qb)=0 v(xa.xc3.q)=0 v(xa.xc3.qb)={vdd}
+* the output latches start set, so that the operating point has no balanced latch to settle (it failed at ss_cold)
+.ic v(xsa.xcore.ql)={vdd} v(xsa.xcore.qlb)=0 v(xsr.ql)={vdd} v(xsr.qlb)=0
++ v(xa.xc0.q)={vdd} v(xa.xc0.qb)=0 v(xa.xc1.q)=0 v(xa.xc1.qb)={vdd} v(xa.xc2.q)={vdd} v(xa.xc2.qb)=0 v(xa.xc3.q)=0 v(xa.xc3.qb)={vdd}
 + v(xa.xc4.q)={vdd} v(xa.xc4.qb)=0 v(xa.xc5.q)=0 v(xa.xc5.qb)={vdd} v(xa.xc6.q)={vdd} v(xa.xc6.qb)=0 v(xa.xc7.q)=0 v(xa.xc7.qb)={vdd}
 + v(xa.xc8.q)={vdd} v(xa.xc8.qb)=0 v(xa.xc9.q)=0 v(xa.xc9.qb)={vdd} v(xa.xc10.q)={vdd} v(xa.xc10.qb)=0 v(xa.xc11.q)=0 v(xa.xc11.qb)={vdd}
 + v(xa.xc12.q)={vdd} v(xa.xc12.qb)=0 v(xa.xc13.q)=0 v(xa.xc13.qb)={vdd} v(xa.xc14.q)={vdd} v(xa.xc14.qb)=0 v(xa.xc15.q)=0 v(xa.xc15.qb)={vdd}
@@ -113,7 +115,7 @@ BSNR blb_r 0 I = v(wnr) * max(0, 1 - v(se_r) / {vdd})
 + v(xr.xc12.q)={vdd} v(xr.xc12.qb)=0 v(xr.xc13.q)=0 v(xr.xc13.qb)={vdd} v(xr.xc14.q)={vdd} v(xr.xc14.qb)=0 v(xr.xc15.q)=0 v(xr.xc15.qb)={vdd}
 
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .save v(clk) v(se_a) v(se_r) v(blm_a) v(blbm_a) v(blm_r) v(blbm_r) v(dout_a) v(dout_r)
 + v(xsa.xcore.cdp) v(xsa.xcore.cdn) i(vsa)
 

@@ -51,7 +51,7 @@ RWE we_src we 1k
 VCAL cal 0 0
 
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e11
 .tran 10p 16n
 
 .control

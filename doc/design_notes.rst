@@ -70,3 +70,30 @@ Two traps cost bench runs. In a ``.control`` block, ``>`` and ``<`` inside an ex
 redirection in some contexts, so comparisons use ``gt`` and ``lt``. Vectors made after a ``tran`` belong to
 that run's plot and vanish from view after the next ``tran``, so a search loop declares every vector that it
 carries from run to run before the first run, where they live in the constant plot.
+
+Operating point lost at ss_cold
+-------------------------------
+
+At ss_cold the operating point of the whole column and of the read path did not converge ("Transient op failed,
+timestep too small") in ``calibration``, ``residual_offset`` (15 of 16 samples), ``checkerboard`` and
+``sense_delay``. Nodes that sit behind off transistors at -40 C (the cells' internal nodes held by initial
+conditions, the trim units behind their off switches, the amplifier's stacked internal nodes) have almost no
+conductance to anything, and the Newton iteration failed on them. ``rshunt=1e12`` (1 TOhm from each node to
+ground) cured ``calibration`` but left one of the 16 ``residual_offset`` samples failing. Every deck now sets
+``rshunt=1e11``, 100 GOhm a node: at most 13 pA at 1.32 V, which moves a floating 8 fF bitline by less than
+10 uV in a 5 ns access and acts equally on both sides of the amplifier. With it the operating point of all 16
+samples at ss_cold converged (a 0.2 ns run of each sample's deck). The sense amplifier's output latch also
+starts set by an initial condition in ``sense_delay``, whose operating point failed at ss_cold without it.
+
+Trim reach beyond the split at the hot corners
+----------------------------------------------
+
+The trim unit was sized at the weakest corner (``trim_range`` gives 35.5 mV at ss_cold and 36.7 mV at sf_cold),
+and the trim's effect scales with the input pair's overdrive, so at ff_hot and fs_hot the full code reaches
+94.4 mV and 91.1 mV (``trim_range``, whole run). That is more than the 80 mV split. ``sense_delay`` applies
+TRIM +31 and -31 to a null-offset amplifier, so with the data against the trim the effective input changes sign
+and the amplifier decides the wrong way; the bench then prints no delay. In use the code only reaches the end of
+its range against an offset of the same size, but the bench holds the specification's cases. The fix is a
+trim whose reach varies less across corners (for example a unit whose capacitance switches with a fixed
+fraction of the D-node charge, not with the pair's overdrive); it is open, and the row stands in the pending
+list at those corners.
