@@ -3,47 +3,59 @@
 .subckt sense_amp_core INP INN SE SEB CHG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
 
 * stage 1 input pair and tail
+* The pair is 1 um2 a side: about 6 mV of Vt mismatch, near 8 mV in all with stage 2's share.
+* The tail is narrow, so the D nodes fall over a few hundred ps and the pair integrates the input.
 XMTAIL TAIL SE VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XMINP DP INP TAIL VSS sg13_lv_nmos w=2u l=0.5u
 XMINN DN INN TAIL VSS sg13_lv_nmos w=2u l=0.5u
 
 * D node load
+* Small fixed gate load, equal on both sides, so the trim units are a set fraction of each D node.
 XMLP VSS DP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMLN VSS DN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * stage 1 reset
+* Restore both D nodes to VDD within the precharge phase at ss_cold.
 XMRP DP SE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRN DN SE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * decap charge switches
+* Recharge each decap from VDD while SE is low; the decaps lose a few per cent in a decision.
 XMCP CDP CHG VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMCN CDN CHG VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * decaps
+* cap_cmim 8 x 8 um, about 100 fF each at about 1.5 fF/um2: the latch's decision charge comes from here.
 XCDP CDP VSS cap_cmim w=8u l=8u
 XCDN CDN VSS cap_cmim w=8u l=8u
 
 * latch headers
+* Cut the latch's pull-ups from the decaps while SE is low, so the reset latch draws nothing.
 XMHP VLP SEB CDP VDD sg13_lv_pmos w=1u l=0.13u
 XMHN VLN SEB CDN VDD sg13_lv_pmos w=1u l=0.13u
 
 * stage 2 latch
+* PMOS twice the NMOS, so the pull-ups regenerate from the decap level and the latch is balanced.
 XMPQ Q QB VLP VDD sg13_lv_pmos w=0.8u l=0.13u
 XMNQ Q QB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMPQB QB Q VLN VDD sg13_lv_pmos w=0.8u l=0.13u
 XMNQB QB Q VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * parallel pull paths
+* Hold Q and QB low until the D nodes fall; the first D node to fall releases its side, which hands
+* stage 1's decision to the latch.
 XMDQ Q DP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMDQB QB DN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * latch node buffers
+* Minimum loads on Q and QB, so the latch stays balanced.
 XMBQP QI Q VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMBQN QI Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMBQBP QIB QB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMBQBN QIB QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * output SR latch
+* NMOS stacks twice the PMOS, so a buffered Q or QB sets or resets it against its own hold.
 XMSP1 QL QI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMSP2 QL QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMSN1 QL QI SX VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -54,10 +66,12 @@ XMRN1 QLB QIB RX VSS sg13_lv_nmos w=0.6u l=0.13u
 XMRN2 RX QL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * output driver
+* Drives the 10 fF DOUT load in a few tens of ps.
 XMOP DOUT QLB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMON DOUT QLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * trim decode
+* Minimum inverters: TRIM is static after calibration.
 XMS5P TRIM5B TRIM5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMS5N TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMB0P T0B TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -82,6 +96,9 @@ XEN3 TN3 T3B TRIM5 VDD VSS trim_driver
 XEN4 TN4 T4B TRIM5 VDD VSS trim_driver
 
 * trim units
+* NMOS capacitors, gate on the D node, channel tied to the driver: on when the driver is low.
+* 0.15 x 0.18 um each, 31 a side, so the full code reaches at least 30 mV at ss_cold and sf_cold.
+* The units repeat one device, 1-2-4-8-16 on each side, so they match.
 * DP side
 XMUP4_0 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
 XMUP4_1 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
@@ -149,6 +166,7 @@ XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.15u l=0.18u
 .ends
 
 .subckt trim_driver Y A B VDD VSS
+* NOR of the bit's complement and the side select, then an inverter: Y is low when the units are on.
 XMPA X1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPB EN B X1 VDD sg13_lv_pmos w=0.6u l=0.13u
 XMNA EN A VSS VSS sg13_lv_nmos w=0.15u l=0.13u

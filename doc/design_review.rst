@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the specification and the plan. A second
+The plan was reviewed before any design work, from the specification and the plan alone. A second
 set of cases came from another reading of the plan and the specification, without simulation. Each finding is
 listed with the fix that is now in the design and the bench or test that covers it. No requirement was eased.
 
@@ -105,3 +105,23 @@ Second reading of the plan
        block and the write driver see only those.
      - ``calibration`` and ``residual_offset`` hold WE high with toggling data through the calibration;
        ``checkerboard`` makes write requests during calibration; the logic's unit test.
+
+Cases found by the project's runs
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - breaks sense delay at ff_hot and fs_hot
+     - The trim step follows the input pair's overdrive, so a unit sized for 30 mV at ss_cold gives a full code
+       of 94.4 mV at ff_hot and 91.1 mV at fs_hot. At TRIM +31 and -31 with the data against the trim, the 80 mV
+       input is outweighed and the amplifier decides the wrong way.
+     - None yet: a trim whose reach varies less across corners is needed. The row stands in the pending list.
+     - ``trim_range`` and ``sense_delay`` at all five corners in the whole sign-off run.

@@ -23,7 +23,20 @@ precharge. The logic registers the requests on the rising edge and ignores them 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole `signoff run signoff/tuplatch.toml` of 25 December 2026 (five corners; 16 fixed-seed
+mismatch samples for the residual offset), all on the schematic.
+
+| Row | Limit | Worst figure | Where | State |
+|---|---|---|---|---|
+| function at tt: reset, calibration, 64 writes and 64 reads | 0 errors | 0 errors | tt | met |
+| checkerboard at every corner | 0 errors | 0 errors | all five | met |
+| bitline split at BLM/BLBM when SE rises | at least 80 mV | 482 mV | ss_cold | met |
+| residual offset after the start-up trim | at most 5 mV | 3.88 mV | ff_hot, worst of 16 | met on the schematic; the extracted amplifier is not drawn yet |
+| trim range (either sign) | at least 30 mV | 35.4 mV | ss_cold | met |
+| sense enable to data out, 80 mV, 10 fF | at most 1.0 ns | 0.745 ns where a value was printed | ss_cold | unmet: at ff_hot and fs_hot the trim's full code reaches past the 80 mV split, so TRIM +31 and -31 against the data read wrong (pending) |
+| calibration cycles from reset release to READY | at most 64 | 7 | tt | met |
+| read energy per cycle | at most 600 fJ | 591.7 fJ (amplifier 66.5 fJ) | tt | met |
+| model agreement, the logic's benches and flow | | not built | | pending |
 
 Every figure above comes from a transistor-level schematic run with the kit's junctions and estimated wire loads
 (the sense amplifier is not drawn yet). The datasheet (doc/datasheet.rst) gives the per-corner tables and run
