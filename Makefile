@@ -7,7 +7,7 @@ VENV     := build/venv
 BUILD    := build/rtl
 RTL      := rtl/tuplatch_ctrl.sv
 
-.PHONY: all setup rtl stimulus netlist test test-rtl tt signoff clean
+.PHONY: all setup rtl stimulus netlist test test-rtl tt plots signoff clean
 
 all: rtl stimulus netlist
 
@@ -47,12 +47,19 @@ $(BUILD):
 	mkdir -p $@
 
 # Unit tests of the measurements, the stimulus and the logic
-test: setup all
+test: setup all test-rtl
 	$(VENV)/bin/python -m pytest -q tests
 
 # Main job: the whole read path at the typical corner (calibration, checkerboard write and read)
 tt: all
 	signoff sim signoff/tuplatch.toml checkerboard --corner tt
+
+# The datasheet's read waveform, from a checkerboard run at tt (about 15 minutes; CI does not run it)
+plots: setup all
+	$(VENV)/bin/python -m pip install -q matplotlib
+	signoff sim signoff/tuplatch.toml checkerboard --corner tt -j 1 --out build/plots
+	PYTHONPATH=. $(VENV)/bin/python doc/plots/plot_read.py build/plots/spec/checkerboard/tt/checkerboard.dat \
+	  doc/read_tt.png "checkerboard at tt, schematic: the last write and the first three reads"
 
 # Every configuration, as CI runs it
 signoff: all

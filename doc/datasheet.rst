@@ -61,11 +61,20 @@ After reset release the logic raises CAL for seven cycles. CAL holds the equaliz
 so the amplifier sees column 0's bitlines shorted at the read's common mode. The first decision sets the
 trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises and the trim stays frozen.
 
+.. figure:: read_tt.png
+
+   The last write of the checkerboard and the first three reads, at tt on the schematic (``make plots``: a
+   ``checkerboard`` run at tt, 25 December 2026, plotted by doc/plots/plot_read.py). SE rises 0.87 ns after
+   the CLK fall; DOUT shows each decision, also the write's, through the next precharge. The word line stays
+   open for 1.6 ns, so the read bitline falls almost to 0 V: the split at SE is far above 80 mV, and the
+   bitline swing is most of the read energy. A shorter word-line pulse is open.
+
 Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of 25 December 2026, on the
-schematic (no layout is extracted yet), unless its row names another run. Corners: tt (1.2 V, 27 C), ss_cold
+schematic (no layout is extracted yet), unless its row names another run. The checkerboard's split at fs_hot comes from
+``signoff sim signoff/tuplatch.toml checkerboard --corner fs_hot`` of the same day, schematic. Corners: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
@@ -92,7 +101,7 @@ schematic (no layout is extracted yet), unless its row names another run. Corner
      - 482.3
      - 1070.4
      - 537.9
-     - FS_SPLIT
+     - 1080.4
    * - residual offset after trim, worst of 16 samples, mV (``residual_offset``)
      - <= 5
      - 2.16
