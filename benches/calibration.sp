@@ -43,12 +43,14 @@ VINJN injn_src 0 pulse(0 0 7.75n 50p 50p 2.1n 5n)
 RINJN injn_src injn 1k
 CINJN injn blb0 10f
 
-* stored data and the output latch, so that the operating point has no balanced latch to settle
+* stored data, the output latch, and the amplifier in its reset state (D nodes at VDD, Q and QB held low while SE
+* is low), so that the operating point has no balanced latch to settle
 .ic v(xcol.xc_0_0.q)={vdd} v(xcol.xc_0_0.qb)=0 v(xcol.xc_1_0.q)=0 v(xcol.xc_1_0.qb)={vdd} v(xcol.xc_2_0.q)={vdd} v(xcol.xc_2_0.qb)=0 v(xcol.xc_3_0.q)=0 v(xcol.xc_3_0.qb)={vdd}
 + v(xcol.xc_4_0.q)={vdd} v(xcol.xc_4_0.qb)=0 v(xcol.xc_5_0.q)=0 v(xcol.xc_5_0.qb)={vdd} v(xcol.xc_6_0.q)={vdd} v(xcol.xc_6_0.qb)=0 v(xcol.xc_7_0.q)=0 v(xcol.xc_7_0.qb)={vdd}
 + v(xcol.xc_8_0.q)={vdd} v(xcol.xc_8_0.qb)=0 v(xcol.xc_9_0.q)=0 v(xcol.xc_9_0.qb)={vdd} v(xcol.xc_10_0.q)={vdd} v(xcol.xc_10_0.qb)=0 v(xcol.xc_11_0.q)=0 v(xcol.xc_11_0.qb)={vdd}
 + v(xcol.xc_12_0.q)={vdd} v(xcol.xc_12_0.qb)=0 v(xcol.xc_13_0.q)=0 v(xcol.xc_13_0.qb)={vdd} v(xcol.xc_14_0.q)={vdd} v(xcol.xc_14_0.qb)=0 v(xcol.xc_15_0.q)=0 v(xcol.xc_15_0.qb)={vdd}
-+ v(xcol.xsa.xcore.ql)={vdd} v(xcol.xsa.xcore.qlb)=0
++ v(xcol.xsa.xcore.ql)={vdd} v(xcol.xsa.xcore.qlb)=0 v(xcol.xsa.xcore.dp)={vdd} v(xcol.xsa.xcore.dn)={vdd}
++ v(xcol.xsa.xcore.q)=0 v(xcol.xsa.xcore.qb)=0
 
 .csparam vddc={vdd}
 .options method=gear reltol=1e-4 rshunt=1e11

@@ -85,6 +85,12 @@ ground) cured ``calibration`` but left one of the 16 ``residual_offset`` samples
 samples at ss_cold converged (a 0.2 ns run of each sample's deck). The sense amplifier's output latch also
 starts set by an initial condition in ``sense_delay``, whose operating point failed at ss_cold without it.
 
+In the whole sign-off run of 25 December 2026 three ``residual_offset`` samples at sf_cold (4, 6 and 14) still
+converged only by ngspice's transient fallback after gmin and source stepping failed. The calibration deck now
+also starts the amplifier in its reset state (D nodes at VDD, Q and QB low, as SE low holds them), and an
+operating-point run (0.1 ns) of each of the 80 samples' decks converged by gmin or source stepping, with no
+transient fallback.
+
 Trim reach beyond the split at the hot corners
 ----------------------------------------------
 
