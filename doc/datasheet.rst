@@ -72,9 +72,8 @@ trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises
 Performance
 -----------
 
-Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of 25 December 2026, on the
-schematic (no layout is extracted yet), unless its row names another run. The checkerboard's split at fs_hot comes from
-``signoff sim signoff/tuplatch.toml checkerboard --corner fs_hot`` of the same day, schematic. Corners: tt (1.2 V, 27 C), ss_cold
+Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` that ``.ci/run`` made on
+25 December 2026, on the schematic (no layout is extracted yet). Corners: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
@@ -175,7 +174,7 @@ of its range only against an offset of the same size. The split at the amplifier
 
 The residual offset is met at every corner. Its stretch goal of 3 mV is missed at ff_hot and fs_hot (3 of the 80
 samples above 3 mV, the worst 3.88 mV at ff_hot), where one trim step is about 3 mV. At tt the 16 samples'
-codes lie between -9 and +9. After the calibration at tt the bench's own input bisection finds 0.097 mV
+codes lie between -9 and +9. After the calibration at tt the bench's own input bisection finds 0.096 mV
 (``calibration``).
 
 Run times
@@ -210,5 +209,6 @@ Each bench's run time at tt, run alone with one ngspice thread (``signoff sim si
      - 55 s
      - input bisected at TRIM +31, 0 and -31
 
-The whole ``signoff run signoff/tuplatch.toml`` took 2093 s on 8 cores (every row bench at its corners and
-samples).
+The whole ``signoff run signoff/tuplatch.toml`` (every row bench at its corners and samples, 8 cores) took
+2093 s in a run of 25 December 2026 and 4077 s inside ``.ci/run`` in a clean clone the same day; the whole
+``.ci/run`` took 4089 s. The longest single run is the checkerboard at fs_hot, 1542 s alone.

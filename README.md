@@ -23,7 +23,7 @@ precharge. The logic registers the requests on the rising edge and ignores them 
 
 ## Results
 
-Figures from the whole `signoff run signoff/tuplatch.toml` of 25 December 2026 (five corners; 16 fixed-seed
+Figures from the whole `signoff run signoff/tuplatch.toml` that `.ci/run` made on 25 December 2026 (five corners; 16 fixed-seed
 mismatch samples for the residual offset), all on the schematic.
 
 | Row | Limit | Worst figure | Where | State |
