@@ -66,14 +66,14 @@ trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises
    The last write of the checkerboard and the first three reads, at tt on the schematic (``make plots``: a
    ``checkerboard`` run at tt, 25 December 2026, plotted by doc/plots/plot_read.py). SE rises 0.87 ns after
    the CLK fall; DOUT shows each decision, also the write's, through the next precharge. The word line stays
-   open for 1.6 ns, so the read bitline falls almost to 0 V: the split at SE is far above 80 mV, and the
-   bitline swing is most of the read energy. A shorter word-line pulse is open.
+   open for 1.6 ns, so the read bitline falls almost to 0 V and the split at SE is far above 80 mV. A
+   shorter word-line pulse would cut the bitline swing; it is open, and its saving is not measured.
 
 Performance
 -----------
 
-Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` that ``.ci/run`` made on
-25 December 2026, on the schematic (no layout is extracted yet). Corners: tt (1.2 V, 27 C), ss_cold
+Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` that the last ``.ci/run`` of
+25 December 2026 made, on the schematic (no layout is extracted yet). Corners: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
@@ -210,5 +210,6 @@ Each bench's run time at tt, run alone with one ngspice thread (``signoff sim si
      - input bisected at TRIM +31, 0 and -31
 
 The whole ``signoff run signoff/tuplatch.toml`` (every row bench at its corners and samples, 8 cores) took
-2093 s in a run of 25 December 2026 and 4077 s inside ``.ci/run`` in a clean clone the same day; the whole
-``.ci/run`` took 4089 s. The longest single run is the checkerboard at fs_hot, 1542 s alone.
+2093 s in a run of 25 December 2026, and 3961 s inside the last ``.ci/run`` of that day in a clean clone, whose
+whole run took 3974 s. The longest single run is the checkerboard at fs_hot: 1542 s on one ngspice thread
+(``signoff sim ... --corner fs_hot -j 1``, beside one other single-thread run).

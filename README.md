@@ -23,8 +23,8 @@ precharge. The logic registers the requests on the rising edge and ignores them 
 
 ## Results
 
-Figures from the whole `signoff run signoff/tuplatch.toml` that `.ci/run` made on 25 December 2026 (five corners; 16 fixed-seed
-mismatch samples for the residual offset), all on the schematic.
+Figures from the whole `signoff run signoff/tuplatch.toml` that the last `.ci/run` of 25 December 2026 made
+(five corners; 16 fixed-seed mismatch samples for the residual offset), all on the schematic.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
