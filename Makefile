@@ -7,9 +7,9 @@ VENV     := build/venv
 BUILD    := build/rtl
 RTL      := rtl/tuplatch_ctrl.sv
 
-.PHONY: all setup rtl stimulus netlist test test-rtl tt plots signoff clean
+.PHONY: all setup rtl stimulus netlist test test-rtl tt plots signoff clean layout rules layout-png
 
-all: rtl stimulus netlist
+all: rtl stimulus netlist layout
 
 # Python packages the tests use, in a virtual environment of the build
 setup: $(VENV)/.done
@@ -60,6 +60,34 @@ plots: setup all
 	signoff sim signoff/tuplatch.toml checkerboard --corner tt -j 1 --out build/plots
 	PYTHONPATH=. $(VENV)/bin/python doc/plots/plot_read.py build/plots/spec/checkerboard/tt/checkerboard.dat \
 	  doc/read_tt.png "checkerboard at tt, schematic: the last write and the first three reads"
+
+# Sense amplifier layout
+layout: build/layout/sense_amp.gds
+
+build/layout/sense_amp.gds: layout/sense_amp.py
+	$(PYTHON) layout/sense_amp.py $@
+
+# Latch-up tie reach and wide-metal spacing on the layout
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/sense_amp.gds --cell sense_amp
+
+# Picture of the layout for the documents
+layout-png: layout
+	$(PYTHON) layout/sense_amp.py build/layout/sense_amp.gds --png doc/sense_amp_layout.png
+
+# Sense delay of the amplifier with its decaps fed from the rail, at tt, for the datasheet (CI does not run it)
+.PHONY: railfed
+railfed: all
+	signoff sim signoff/tuplatch.toml sense_delay_railfed --corner tt -j 1 --out build/railfed
+
+# Each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave
+# out, for the datasheet (CI does not run it; about half an hour on two cores)
+CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rc_wcs,tt_rc_bcs,ss_cap_bcs,ff_cap_wcs
+CROSSING_BENCHES := cell_read cell_snm cell_disturb write precharge cell_load wl timing_phases trim_range sa_hysteresis
+.PHONY: crossings
+crossings: all
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings
 
 # Every configuration, as CI runs it
 signoff: all

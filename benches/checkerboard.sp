@@ -7,7 +7,7 @@ tuplatch checkerboard: reset, calibration, checkerboard write and read of all 64
 astim [rst_n_d a_row0_d a_row1_d a_row2_d a_row3_d a_col0_d a_col1_d we_d din_d] stimulus
 .model stimulus d_source(input_file="$ROOT/build/stimulus/checkerboard.stim")
 
-.options method=gear reltol=1e-3 rshunt=1e11
+.options method=gear reltol=1e-3 rshunt=1e11 klu
 .save v(clk) v(xtop.se) v(dout) v(xtop.blm) v(xtop.blbm) v(ready)
 .tran 100p 706n
 

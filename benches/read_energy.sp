@@ -8,7 +8,7 @@ astim [rst_n_d a_row0_d a_row1_d a_row2_d a_row3_d a_col0_d a_col1_d we_d din_d]
 .model stimulus d_source(input_file="$ROOT/build/stimulus/read_energy.stim")
 
 .csparam vddc={vdd}
-.options method=gear reltol=1e-3 rshunt=1e11
+.options method=gear reltol=1e-3 rshunt=1e11 klu
 .save i(vdd) i(vsa)
 .tran 100p 110n
 

@@ -1,288 +1,375 @@
 tuplatch sense delay: 80 mV at the amplifier inputs, SE from the timing block, 10 fF on DOUT
-* Two copies of column 0 run side by side: one with the product sense amplifier, one with a rail-fed variant
-* whose decap charge switches stay on. In each access phase a current sink pulls one bitline down until SE
-* rises, and its value is scaled so that the split at BLM/BLBM is 80 mV at SE.
+* Column 0 reads in every cycle with a current sink on one bitline. At TRIM +31 and -31 the trip point is
+* bisected first, one decision a cycle, and the split is then taken 80 mV beyond it, because a calibrated part
+* reaches those codes only against an offset of the same size.
 
-.subckt sense_column CLK BL BLB BLM BLBM SE SEB VDD VSS
-xtiming CLK VSS VSS PREB EQB WLEN SE SEB WEP VDD VSS timing
+.include $ROOT/netlist/column.spice
 
-* unselected cells of the column
-xc0 BL BLB VSS VDD VSS sram_cell
-xc1 BL BLB VSS VDD VSS sram_cell
-xc2 BL BLB VSS VDD VSS sram_cell
-xc3 BL BLB VSS VDD VSS sram_cell
-xc4 BL BLB VSS VDD VSS sram_cell
-xc5 BL BLB VSS VDD VSS sram_cell
-xc6 BL BLB VSS VDD VSS sram_cell
-xc7 BL BLB VSS VDD VSS sram_cell
-xc8 BL BLB VSS VDD VSS sram_cell
-xc9 BL BLB VSS VDD VSS sram_cell
-xc10 BL BLB VSS VDD VSS sram_cell
-xc11 BL BLB VSS VDD VSS sram_cell
-xc12 BL BLB VSS VDD VSS sram_cell
-xc13 BL BLB VSS VDD VSS sram_cell
-xc14 BL BLB VSS VDD VSS sram_cell
-xc15 BL BLB VSS VDD VSS sram_cell
-
-* precharge of the selected and the three other columns
-xpre0 BL BLB PREB EQB VDD precharge
-xpre1 BL1 BLB1 PREB EQB VDD precharge
-xpre2 BL2 BLB2 PREB EQB VDD precharge
-xpre3 BL3 BLB3 PREB EQB VDD precharge
-
-xmux BL BL1 BL2 BL3 BLB BLB1 BLB2 BLB3 VDD VSS VSS VSS BLM BLBM VDD VSS colmux
-xwrite BLM BLBM VSS WEP VDD VSS write_driver
-
-* wire loads, as in the whole read path
-CBL0 BL VSS 8f
-CBLB0 BLB VSS 8f
-CBL1 BL1 VSS 8f
-CBLB1 BLB1 VSS 8f
-CBL2 BL2 VSS 8f
-CBLB2 BLB2 VSS 8f
-CBL3 BL3 VSS 8f
-CBLB3 BLB3 VSS 8f
-CBLM BLM VSS 3f
-CBLBM BLBM VSS 3f
-CPREB PREB VSS 3f
-CEQB EQB VSS 3f
-CWLEN WLEN VSS 8f
-CSE SE VSS 2f
-CSEB SEB VSS 2f
-.ends
-
-.param code=0 pa1=0 na1=0 pa2=0 na2=0 pr1=0 nr1=0 pr2=0 nr2=0
-.param t5={code<0?0:vdd} mag={abs(code)}
-.param t0={floor(mag/1)-2*floor(mag/2)>0.5?vdd:0}
-.param t1={floor(mag/2)-2*floor(mag/4)>0.5?vdd:0}
-.param t2={floor(mag/4)-2*floor(mag/8)>0.5?vdd:0}
-.param t3={floor(mag/8)-2*floor(mag/16)>0.5?vdd:0}
-.param t4={floor(mag/16)-2*floor(mag/32)>0.5?vdd:0}
-
-* supplies: array side, product amplifier, rail-fed amplifier
+* supplies: column, sense amplifier
 VDD vdd 0 {vdd}
 VSA vddsa 0 {vdd}
-VSR vddsr 0 {vdd}
 
-* 200 MHz clock, falling at 7.5 ns and 12.5 ns
-VCLK clk_src 0 pulse(0 {vdd} 4.975n 50p 50p 2.45n 5n)
+* 200 MHz clock, high at the start so that the operating point has the amplifier in reset, first fall at 0.5 ns
+VCLK clk_src 0 pulse({vdd} 0 0.475n 50p 50p 2.45n 5n)
 RCLK clk_src clk 200
 
-xa clk bl_a blb_a blm_a blbm_a se_a seb_a vdd 0 sense_column
-xr clk bl_r blb_r blm_r blbm_r se_r seb_r vdd 0 sense_column
+* column 0 selected, read mode
+VSEL sel 0 {vdd}
+RCS0 sel cs0 1k
+RCS1 cs1 0 1k
+RCS2 cs2 0 1k
+RCS3 cs3 0 1k
+RCAL cal 0 1k
+RWE we 0 1k
+RDIN din 0 1k
 
-xsa blm_a blbm_a se_a seb_a tr0 tr1 tr2 tr3 tr4 tr5 dout_a vddsa 0 sense_amp
-xsr blm_r blbm_r se_r seb_r 0 tr0 tr1 tr2 tr3 tr4 tr5 dout_r vddsr 0 sense_amp_core
-CDA dout_a 0 10f
-CDR dout_r 0 10f
+* trim code, changed between cycles
+VT0 tr0s 0 0
+VT1 tr1s 0 0
+VT2 tr2s 0 0
+VT3 tr3s 0 0
+VT4 tr4s 0 0
+VT5 tr5s 0 0
+RT0 tr0s trim0 1k
+RT1 tr1s trim1 1k
+RT2 tr2s trim2 1k
+RT3 tr3s trim3 1k
+RT4 tr4s trim4 1k
+RT5 tr5s trim5 1k
 
-* trim code, held
-VT0 tr0s 0 {t0}
-VT1 tr1s 0 {t1}
-VT2 tr2s 0 {t2}
-VT3 tr3s 0 {t3}
-VT4 tr4s 0 {t4}
-VT5 tr5s 0 {t5}
-RT0 tr0s tr0 1k
-RT1 tr1s tr1 1k
-RT2 tr2s tr2 1k
-RT3 tr3s tr3 1k
-RT4 tr4s tr4 1k
-RT5 tr5s tr5 1k
+xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
++ tuplatch_column
+CDOUT dout 0 10f
 
 * bitline sinks
-* Each sink is on from 0.25 ns after the CLK fall and is cut as SE rises, so the split holds at its value at SE.
-* The window sources give the sink's value in amperes as volts. Cycle 1 sets the opposite decision with three
-* times the current, and cycle 2 is measured.
-VWPA wpa 0 pwl(0 0 7.75n 0 7.8n {pa1} 9.9n {pa1} 9.95n 0 12.75n 0 12.8n {pa2} 14.9n {pa2} 14.95n 0)
-VWNA wna 0 pwl(0 0 7.75n 0 7.8n {na1} 9.9n {na1} 9.95n 0 12.75n 0 12.8n {na2} 14.9n {na2} 14.95n 0)
-VWPR wpr 0 pwl(0 0 7.75n 0 7.8n {pr1} 9.9n {pr1} 9.95n 0 12.75n 0 12.8n {pr2} 14.9n {pr2} 14.95n 0)
-VWNR wnr 0 pwl(0 0 7.75n 0 7.8n {nr1} 9.9n {nr1} 9.95n 0 12.75n 0 12.8n {nr2} 14.9n {nr2} 14.95n 0)
-BSPA bl_a 0 I = v(wpa) * max(0, 1 - v(se_a) / {vdd})
-BSNA blb_a 0 I = v(wna) * max(0, 1 - v(se_a) / {vdd})
-BSPR bl_r 0 I = v(wpr) * max(0, 1 - v(se_r) / {vdd})
-BSNR blb_r 0 I = v(wnr) * max(0, 1 - v(se_r) / {vdd})
+* The sink comes on as PREB turns the precharge off and is cut as SE rises, so the split holds at its value
+* at SE. VLEVEL gives its value in amperes as volts: positive pulls BLB0 down (data 1), negative pulls BL0 down.
+VLEVEL level 0 0
+VWINDOW window 0 pulse(0 1 0.5n 50p 50p 2.1n 5n)
+BGATE gate 0 V = v(window) * max(0, 1 - v(xcol.se) / {vdd}) *
++ min(1, max(0, (v(xcol.preb) - 0.7 * {vdd}) / (0.3 * {vdd})))
+BSINKP bl0 0 I = max(0, -v(level)) * v(gate)
+BSINKN blb0 0 I = max(0, v(level)) * v(gate)
 
-* the output latches start set, so that the operating point has no balanced latch to settle (it failed at ss_cold)
-.ic v(xsa.xcore.ql)={vdd} v(xsa.xcore.qlb)=0 v(xsr.ql)={vdd} v(xsr.qlb)=0
-+ v(xa.xc0.q)={vdd} v(xa.xc0.qb)=0 v(xa.xc1.q)=0 v(xa.xc1.qb)={vdd} v(xa.xc2.q)={vdd} v(xa.xc2.qb)=0 v(xa.xc3.q)=0 v(xa.xc3.qb)={vdd}
-+ v(xa.xc4.q)={vdd} v(xa.xc4.qb)=0 v(xa.xc5.q)=0 v(xa.xc5.qb)={vdd} v(xa.xc6.q)={vdd} v(xa.xc6.qb)=0 v(xa.xc7.q)=0 v(xa.xc7.qb)={vdd}
-+ v(xa.xc8.q)={vdd} v(xa.xc8.qb)=0 v(xa.xc9.q)=0 v(xa.xc9.qb)={vdd} v(xa.xc10.q)={vdd} v(xa.xc10.qb)=0 v(xa.xc11.q)=0 v(xa.xc11.qb)={vdd}
-+ v(xa.xc12.q)={vdd} v(xa.xc12.qb)=0 v(xa.xc13.q)=0 v(xa.xc13.qb)={vdd} v(xa.xc14.q)={vdd} v(xa.xc14.qb)=0 v(xa.xc15.q)=0 v(xa.xc15.qb)={vdd}
-+ v(xr.xc0.q)={vdd} v(xr.xc0.qb)=0 v(xr.xc1.q)=0 v(xr.xc1.qb)={vdd} v(xr.xc2.q)={vdd} v(xr.xc2.qb)=0 v(xr.xc3.q)=0 v(xr.xc3.qb)={vdd}
-+ v(xr.xc4.q)={vdd} v(xr.xc4.qb)=0 v(xr.xc5.q)=0 v(xr.xc5.qb)={vdd} v(xr.xc6.q)={vdd} v(xr.xc6.qb)=0 v(xr.xc7.q)=0 v(xr.xc7.qb)={vdd}
-+ v(xr.xc8.q)={vdd} v(xr.xc8.qb)=0 v(xr.xc9.q)=0 v(xr.xc9.qb)={vdd} v(xr.xc10.q)={vdd} v(xr.xc10.qb)=0 v(xr.xc11.q)=0 v(xr.xc11.qb)={vdd}
-+ v(xr.xc12.q)={vdd} v(xr.xc12.qb)=0 v(xr.xc13.q)=0 v(xr.xc13.qb)={vdd} v(xr.xc14.q)={vdd} v(xr.xc14.qb)=0 v(xr.xc15.q)=0 v(xr.xc15.qb)={vdd}
+* stored data and the output latch set (DOUT high); the clock starts high, so the amplifier is in reset
+.ic v(xcol.xc_0_0.q)={vdd} v(xcol.xc_0_0.qb)=0 v(xcol.xc_1_0.q)=0 v(xcol.xc_1_0.qb)={vdd} v(xcol.xc_2_0.q)={vdd} v(xcol.xc_2_0.qb)=0 v(xcol.xc_3_0.q)=0 v(xcol.xc_3_0.qb)={vdd}
++ v(xcol.xc_4_0.q)={vdd} v(xcol.xc_4_0.qb)=0 v(xcol.xc_5_0.q)=0 v(xcol.xc_5_0.qb)={vdd} v(xcol.xc_6_0.q)={vdd} v(xcol.xc_6_0.qb)=0 v(xcol.xc_7_0.q)=0 v(xcol.xc_7_0.qb)={vdd}
++ v(xcol.xc_8_0.q)={vdd} v(xcol.xc_8_0.qb)=0 v(xcol.xc_9_0.q)=0 v(xcol.xc_9_0.qb)={vdd} v(xcol.xc_10_0.q)={vdd} v(xcol.xc_10_0.qb)=0 v(xcol.xc_11_0.q)=0 v(xcol.xc_11_0.qb)={vdd}
++ v(xcol.xc_12_0.q)={vdd} v(xcol.xc_12_0.qb)=0 v(xcol.xc_13_0.q)=0 v(xcol.xc_13_0.qb)={vdd} v(xcol.xc_14_0.q)={vdd} v(xcol.xc_14_0.qb)=0 v(xcol.xc_15_0.q)=0 v(xcol.xc_15_0.qb)={vdd}
++ v(dout)={vdd}
 
 .csparam vddc={vdd}
-.options method=gear reltol=1e-4 rshunt=1e11
-.save v(clk) v(se_a) v(se_r) v(blm_a) v(blbm_a) v(blm_r) v(blbm_r) v(dout_a) v(dout_r)
-+ v(xsa.xcore.cdp) v(xsa.xcore.cdn) i(vsa)
+.options method=gear reltol=1e-4 rshunt=1e11 klu
+.save v(xcol.se) v(xcol.blm) v(xcol.blbm) v(dout) i(vsa)
+* The stop time lies beyond any run: the control section ends the simulation after the last case. A 20 ps step
+* cap moved no delay by more than 2 ps and no trip point by more than 0.1 mV from a 10 ps run at tt.
+.tran 20p 400n
 
 .control
-* Vectors made before the first run live in the constant plot and outlast every run. Those made after a run
-* belong to its plot only, so every figure that is carried from run to run is declared here.
+* decap nodes, named from the amplifier's instance so that signoff gives them their extracted names
+* (xsa.xcore_cdp) once the amplifier is drawn
+set decap_node_p = xsa.xcore.cdp
+set decap_node_n = xsa.xcore.cdn
+save v(xcol.$decap_node_p) v(xcol.$decap_node_n)
 let half = $&vddc / 2
-let unit_a = 2e-6
-let unit_r = 2e-6
-let strong_a = 3 * unit_a
-let strong_r = 3 * unit_r
+
+* codes in the order run, and the cases at each: the split is taken from the trip point (or from zero at
+* TRIM 0) for the row, and from zero for the uncancelled cases, which no row reads
 let codes = vector(3)
-let codes[1] = 31
-let codes[2] = -31
-let codevalue = 0
-let worst_a = 0
-let worst_r = 0
+let codes[0] = 31
+let codes[1] = -31
+let codes[2] = 0
+let case_data = vector(4)
+let case_data[0] = 1
+let case_data[1] = 0
+let case_data[2] = 1
+let case_data[3] = 0
+let case_row = vector(4)
+let case_row[0] = 1
+let case_row[1] = 1
+let case_row[2] = 0
+let case_row[3] = 0
+let trips = vector(3)
+let trips[2] = 0
+
+* The trip point is bracketed by measured splits until the bracket is under 1 mV. At TRIM +31 it lies within
+* 192 mV of zero (eight steps or more). At -31 the search starts within 12 mV of the mirror of +31 (five steps)
+* and covers the whole range if the trip point lies outside.
+let bisect_steps = 8
+let bisect_reach = 0.192
+let bisect_width = 0.001
+let extra_steps = 4
+let mirror_steps = 5
+let mirror_reach = 0.012
+let beyond = 0.08
+let set_margin = 0.12
+
+* sink per volt of split on each bitline, a first guess that every cycle of 40 mV or more refines from its own
+* split; a side not yet used takes the other side's value
+let gain_p = 16e-6 / 0.08
+let gain_n = 16e-6 / 0.08
+let used_p = 0
+let used_n = 0
+
+let worst = 0
+let worst_uncancelled = 0
+let broken = 0
+let broken_uncancelled = 0
 let split_min = 1
 let split_max = 0
 let decap_min = $&vddc
 let idle_max = 0
-let broken = 0
-let c = 0
-let data = 0
+let dout_state = 1
+let stop_at = 3.5e-9
+let started = 0
+let cycle = 0
 
-* sink values that give 80 mV at SE, from one run at 2 uA
-alterparam pa1 = $&strong_a
-alterparam pr1 = $&strong_r
-alterparam na2 = $&unit_a
-alterparam nr2 = $&unit_r
-reset
-tran 10p 15.5n
-let tse_a = -1
-let tse_r = -1
-meas tran tse_a when v(se_a)=$&half rise=1 td=12n
-meas tran tse_r when v(se_r)=$&half rise=1 td=12n
-if tse_a lt 0 or tse_r lt 0
-  echo "error: no SE in the access phase of cycle 2"
-  quit 1
-end
-meas tran sp_a find v(blm_a) at=$&tse_a
-meas tran sn_a find v(blbm_a) at=$&tse_a
-meas tran sp_r find v(blm_r) at=$&tse_r
-meas tran sn_r find v(blbm_r) at=$&tse_r
-let unit_a = unit_a * 0.08 / (sp_a - sn_a)
-let unit_r = unit_r * 0.08 / (sp_r - sn_r)
-let strong_a = 3 * unit_a
-let strong_r = 3 * unit_r
+let t = 0
+while t lt 3
+  let code = codes[t]
+  let magnitude = abs(code)
+  let bit0 = (magnitude - 2 * floor(magnitude / 2)) * $&vddc
+  let bit1 = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * $&vddc
+  let bit2 = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * $&vddc
+  let bit3 = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * $&vddc
+  let bit4 = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * $&vddc
+  let bit5 = (code ge 0) * $&vddc
+  alter vt0 dc = $&bit0
+  alter vt1 dc = $&bit1
+  alter vt2 dc = $&bit2
+  alter vt3 dc = $&bit3
+  alter vt4 dc = $&bit4
+  alter vt5 dc = $&bit5
 
-* worst of both data values at TRIM 0, +31 and -31
-while c lt 3
-  let codevalue = codes[c]
-  alterparam code = $&codevalue
-  let data = 0
-  while data lt 2
-    if data gt 0
-      alterparam pa1 = $&strong_a
-      alterparam pr1 = $&strong_r
-      alterparam na1 = 0
-      alterparam nr1 = 0
-      alterparam pa2 = 0
-      alterparam pr2 = 0
-      alterparam na2 = $&unit_a
-      alterparam nr2 = $&unit_r
+  let steps = 0
+  let cases = 2
+  if code ne 0
+    let steps = bisect_steps
+    let cases = 4
+  end
+  let low = 0
+  let high = bisect_reach
+  let widened = 1
+  if code lt 0
+    let steps = mirror_steps
+    let low = -trips[0] - mirror_reach
+    let high = -trips[0] + mirror_reach
+    let widened = 0
+  end
+  let found_low = 0
+  let found_high = 0
+  let bisecting = steps gt 0
+  let trip = 0
+  let done = 0 * vector(4)
+  let finished = 0
+  let step = 0
+  let guard = 0
+  while finished lt cases and guard lt 40
+    * pick this cycle's input: a bisection step, then each case after a decision of the other value
+    let action = 0
+    let pick = -1
+    if bisecting
+      let target = (low + high) / 2
     else
-      alterparam pa1 = 0
-      alterparam pr1 = 0
-      alterparam na1 = $&strong_a
-      alterparam nr1 = $&strong_r
-      alterparam pa2 = $&unit_a
-      alterparam pr2 = $&unit_r
-      alterparam na2 = 0
-      alterparam nr2 = 0
+      let j = 0
+      while j lt cases
+        if pick lt 0 and done[j] eq 0 and case_data[j] ne dout_state
+          let pick = j
+        end
+        let j = j + 1
+      end
+      if pick lt 0
+        let action = 2
+        let j = 0
+        while j lt cases
+          if pick lt 0 and done[j] eq 0
+            let pick = j
+          end
+          let j = j + 1
+        end
+        let target = trip + set_margin
+        if case_data[pick] gt 0
+          let target = trip - set_margin
+        end
+      else
+        let action = 1
+        let reference = trip * case_row[pick]
+        let target = reference - beyond
+        if case_data[pick] gt 0
+          let target = reference + beyond
+        end
+      end
     end
-    reset
-    tran 10p 15.5n
+    let level = target * gain_n
+    if target lt 0
+      let level = target * gain_p
+    end
+    alter vlevel dc = $&level
 
-    let tse_a = -1
-    let tse_r = -1
-    let tout_a = -1
-    let tout_r = -1
-    meas tran tse_a when v(se_a)=$&half rise=1 td=12n
-    meas tran tse_r when v(se_r)=$&half rise=1 td=12n
-    if tse_a lt 0 or tse_r lt 0
-      echo "error: no SE in the access phase of cycle 2"
+    if started
+      delete all
+      stop when time > $&stop_at
+      resume
+    else
+      stop when time > $&stop_at
+      run
+      let started = 1
+    end
+    let n = length(time)
+
+    let t_se = -1
+    meas tran t_se when v(xcol.se)=$&half rise=last
+    if t_se lt stop_at - 3e-9
+      echo "error: no SE in cycle $&cycle"
       quit 1
     end
-    meas tran tout_a when v(dout_a)=$&half cross=1 td=$&tse_a
-    meas tran tout_r when v(dout_r)=$&half cross=1 td=$&tse_r
-    meas tran before_a find v(dout_a) at=$&tse_a
-    meas tran before_r find v(dout_r) at=$&tse_r
-    meas tran after_a find v(dout_a) at=15.4n
-    meas tran after_r find v(dout_r) at=15.4n
-    meas tran sp_a find v(blm_a) at=$&tse_a
-    meas tran sn_a find v(blbm_a) at=$&tse_a
-    meas tran sp_r find v(blm_r) at=$&tse_r
-    meas tran sn_r find v(blbm_r) at=$&tse_r
-    meas tran decap_p find v(xsa.xcore.cdp) at=$&tse_a
-    meas tran decap_n find v(xsa.xcore.cdn) at=$&tse_a
-    meas tran idle avg i(vsa) from=11.9n to=12.45n
-
-    * the decision must flip DOUT in cycle 2 to the value of the data
-    let wrong_a = (before_a gt half) ne (data lt 1)
-    let wrong_a = wrong_a or ((after_a gt half) ne (data gt 0)) or (tout_a lt 0)
-    let wrong_r = (before_r gt half) ne (data lt 1)
-    let wrong_r = wrong_r or ((after_r gt half) ne (data gt 0)) or (tout_r lt 0)
-    if wrong_a
-      echo "error: product amplifier, TRIM $&codevalue, data $&data: DOUT did not switch to the data"
-      let broken = 1
-    end
-    if wrong_r
-      echo "error: rail-fed amplifier, TRIM $&codevalue, data $&data: DOUT did not switch to the data"
-      let broken = 1
+    meas tran input_p find v(xcol.blm) at=$&t_se
+    meas tran input_n find v(xcol.blbm) at=$&t_se
+    meas tran dout_at_se find v(dout) at=$&t_se
+    let split = input_p - input_n
+    let decision = v(dout)[n-1] gt half
+    if abs(target) gt 0.04 and abs(split) gt 0.004
+      if target lt 0
+        let gain_p = gain_p * target / split
+        let used_p = 1
+        if used_n eq 0
+          let gain_n = gain_p
+        end
+      else
+        let gain_n = gain_n * target / split
+        let used_n = 1
+        if used_p eq 0
+          let gain_p = gain_n
+        end
+      end
     end
 
-    let delay_a = (tout_a - tse_a) * 1e9
-    let delay_r = (tout_r - tse_r) * 1e9
-    echo "case trim $&codevalue data $&data: product $&delay_a ns, rail-fed $&delay_r ns"
-    if delay_a gt worst_a
-      let worst_a = delay_a
+    * bisection step, on the split measured
+    if action eq 0
+      if decision
+        if found_high eq 0 or split lt high
+          let high = split
+        end
+        let found_high = 1
+      else
+        if found_low eq 0 or split gt low
+          let low = split
+        end
+        let found_low = 1
+      end
+      let step = step + 1
+      let bracketed = found_low and found_high
+      if step ge steps and bracketed and (high - low) lt bisect_width
+        let trip = (low + high) / 2
+        let trips[t] = trip
+        let bisecting = 0
+      end
+      if bisecting and step ge steps and bracketed eq 0 and widened eq 0
+        let widened = 1
+        let steps = step + bisect_steps
+        if found_low eq 0
+          let low = -bisect_reach
+        end
+        if found_high eq 0
+          let high = 0
+        end
+      end
+      if bisecting and step ge steps + extra_steps
+        echo "error: no trip point within 1 mV at TRIM $&code after $&step steps"
+        quit 1
+      end
     end
-    if delay_r gt worst_r
-      let worst_r = delay_r
+
+    * measured case: DOUT must switch to the data within the cycle
+    if action eq 1
+      let data = case_data[pick]
+      let switched = ((dout_at_se gt half) ne data) and (decision eq data)
+      let margin_mv = (split - trip * case_row[pick]) * (2 * data - 1) * 1000
+      if switched
+        let t_out = -1
+        meas tran t_out when v(dout)=$&half cross=last
+        let delay = (t_out - t_se) * 1e9
+        echo "trim $&code data $&data: $&margin_mv mV past the reference, $&delay ns"
+      else
+        echo "trim $&code data $&data: $&margin_mv mV past the reference, DOUT did not switch to the data"
+      end
+      if case_row[pick]
+        if switched
+          if delay gt worst
+            let worst = delay
+          end
+        else
+          let broken = 1
+        end
+        let margin = margin_mv / 1000
+        if margin lt split_min
+          let split_min = margin
+        end
+        if margin gt split_max
+          let split_max = margin
+        end
+        meas tran decap_p find v(xcol.$decap_node_p) at=$&t_se
+        meas tran decap_n find v(xcol.$decap_node_n) at=$&t_se
+        if decap_p lt decap_min
+          let decap_min = decap_p
+        end
+        if decap_n lt decap_min
+          let decap_min = decap_n
+        end
+        let idle_from = stop_at - 3.6e-9
+        let idle_to = stop_at - 3.05e-9
+        meas tran idle avg i(vsa) from=$&idle_from to=$&idle_to
+        if abs(idle) gt idle_max
+          let idle_max = abs(idle)
+        end
+      else
+        if switched
+          if delay gt worst_uncancelled
+            let worst_uncancelled = delay
+          end
+        else
+          let broken_uncancelled = 1
+        end
+      end
+      let done[pick] = 1
+      let finished = finished + 1
     end
-    let split_a = abs(sp_a - sn_a)
-    let split_r = abs(sp_r - sn_r)
-    if split_a lt split_min
-      let split_min = split_a
-    end
-    if split_r lt split_min
-      let split_min = split_r
-    end
-    if split_a gt split_max
-      let split_max = split_a
-    end
-    if split_r gt split_max
-      let split_max = split_r
-    end
-    if decap_p lt decap_min
-      let decap_min = decap_p
-    end
-    if decap_n lt decap_min
-      let decap_min = decap_n
-    end
-    if abs(idle) gt idle_max
-      let idle_max = abs(idle)
-    end
-    let data = data + 1
+
+    let dout_state = decision
+    let stop_at = stop_at + 5e-9
+    let cycle = cycle + 1
+    let guard = guard + 1
   end
-  let c = c + 1
+  if finished lt cases
+    echo "error: the cases at TRIM $&code did not finish"
+    quit 1
+  end
+  let t = t + 1
 end
 
+* figures: the splits are taken past each case's reference over the row's cases
+let trip_plus_mv = trips[0] * 1000
+let trip_minus_mv = trips[1] * 1000
 let split_min_mv = split_min * 1000
 let split_max_mv = split_max * 1000
-let decap_at_se_v = decap_min
 let decap_at_se_ratio = decap_min / $&vddc
 let sa_idle_ua = idle_max * 1e6
+echo "cycles = $&cycle"
+echo "trip_plus_mv = $&trip_plus_mv"
+echo "trip_minus_mv = $&trip_minus_mv"
 echo "split_min_mv = $&split_min_mv"
 echo "split_max_mv = $&split_max_mv"
-echo "decap_at_se_v = $&decap_at_se_v"
 echo "decap_at_se_ratio = $&decap_at_se_ratio"
 echo "sa_idle_ua = $&sa_idle_ua"
+if broken_uncancelled
+  echo "note: at TRIM +31 or -31, 80 mV from zero was read wrong, so no uncancelled delay is printed"
+else
+  echo "t_se_dout_uncancelled_ns = $&worst_uncancelled"
+end
 if broken
-  echo "error: a decision was wrong, so no delay is printed"
+  echo "error: a decision 80 mV past its reference was wrong, so no delay is printed"
   quit 1
 end
-echo "t_se_dout_ns = $&worst_a"
-echo "t_se_dout_railfed_ns = $&worst_r"
+echo "t_se_dout_ns = $&worst"
 .endc
 .end

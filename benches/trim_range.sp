@@ -38,7 +38,7 @@ XI1N se ck 0 0 sg13_lv_nmos w=1u l=0.13u
 XI2P seb se vdd vdd sg13_lv_pmos w=2u l=0.13u
 XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
 
-.ic v(xsa.xcore.ql)={vdd} v(xsa.xcore.qlb)=0 v(dout)={vdd}
+.ic v(xsa.xcore.qlb)=0 v(dout)={vdd}
 .csparam vddc={vdd}
 .options method=gear reltol=1e-4 rshunt=1e11
 .save v(dout)

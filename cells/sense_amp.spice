@@ -3,75 +3,83 @@
 .subckt sense_amp_core INP INN SE SEB CHG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
 
 * stage 1 input pair and tail
-* The pair is 1 um2 a side: about 6 mV of Vt mismatch, near 8 mV in all with stage 2's share.
-* The tail is narrow, so the D nodes fall over a few hundred ps and the pair integrates the input.
-XMTAIL TAIL SE VSS VSS sg13_lv_nmos w=0.25u l=0.13u
-XMINP DP INP TAIL VSS sg13_lv_nmos w=2u l=0.5u
-XMINN DN INN TAIL VSS sg13_lv_nmos w=2u l=0.5u
-
-* D node load
-* Small fixed gate load, equal on both sides, so the trim units are a set fraction of each D node.
-XMLP VSS DP VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMLN VSS DN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* 1.5 um2 a side for a pre-trim offset sigma near 8 mV with stage 2's share (sa_offset, 16 samples at tt).
+* Wide and short, so the pair runs near weak inversion: more gain before stage 2 takes over, and a trim
+* step that follows kT/q more than the overdrive.
+XMTAIL TAIL SE VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMINP DP INP TAIL VSS sg13_lv_nmos w=6u l=0.25u ng=2
+XMINN DN INN TAIL VSS sg13_lv_nmos w=6u l=0.25u ng=2
 
 * stage 1 reset
-* Restore both D nodes to VDD within the precharge phase at ss_cold.
 XMRP DP SE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMRN DN SE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * decap charge switches
-* Recharge each decap from VDD while SE is low; the decaps lose a few per cent in a decision.
 XMCP CDP CHG VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMCN CDN CHG VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * decaps
-* cap_cmim 8 x 8 um, about 100 fF each at about 1.5 fF/um2: the latch's decision charge comes from here.
+* cap_cmim 8 x 8 um, about 100 fF each: the latch's decision charge comes from here.
 XCDP CDP VSS cap_cmim w=8u l=8u
 XCDN CDN VSS cap_cmim w=8u l=8u
 
 * latch headers
 * Cut the latch's pull-ups from the decaps while SE is low, so the reset latch draws nothing.
-XMHP VLP SEB CDP VDD sg13_lv_pmos w=1u l=0.13u
-XMHN VLN SEB CDN VDD sg13_lv_pmos w=1u l=0.13u
+XMHP VLP SEB CDP VDD sg13_lv_pmos w=2u l=0.13u
+XMHN VLN SEB CDN VDD sg13_lv_pmos w=2u l=0.13u
 
 * stage 2 latch
-* PMOS twice the NMOS, so the pull-ups regenerate from the decap level and the latch is balanced.
-XMPQ Q QB VLP VDD sg13_lv_pmos w=0.8u l=0.13u
-XMNQ Q QB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPQB QB Q VLN VDD sg13_lv_pmos w=0.8u l=0.13u
-XMNQB QB Q VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* Near its trip point the latch sits at mid-rail, where at ss_cold both devices barely conduct. Long, weak
+* NMOS keep that point high enough for the PMOS to regenerate. Q and QB must stay short: every fF on them
+* widens the band of inputs that the latch leaves undecided at the end of an access (sa_hysteresis).
+XMPQ Q QB VLP VDD sg13_lv_pmos w=1.2u l=0.13u
+XMNQ Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMPQB QB Q VLN VDD sg13_lv_pmos w=1.2u l=0.13u
+XMNQB QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * parallel pull paths
-* Hold Q and QB low until the D nodes fall; the first D node to fall releases its side, which hands
-* stage 1's decision to the latch.
-XMDQ Q DP VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMDQB QB DN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* Hold Q and QB low until the D nodes fall. Four times the area of a minimum device, because their
+* mismatch reaches the input divided only by stage 1's gain (6.6 mV of sigma at 0.6/0.13, 3.5 mV here).
+XMDQ Q DP VSS VSS sg13_lv_nmos w=1.2u l=0.26u
+XMDQB QB DN VSS VSS sg13_lv_nmos w=1.2u l=0.26u
 
 * latch node buffers
-* Minimum loads on Q and QB, so the latch stays balanced.
-XMBQP QI Q VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMBQN QI Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMBQBP QIB QB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMBQBN QIB QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* output SR latch
-* NMOS stacks twice the PMOS, so a buffered Q or QB sets or resets it against its own hold.
-XMSP1 QL QI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMSP2 QL QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMSN1 QL QI SX VSS sg13_lv_nmos w=0.6u l=0.13u
-XMSN2 SX QLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMRP1 QLB QIB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMRP2 QLB QL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMRN1 QLB QIB RX VSS sg13_lv_nmos w=0.6u l=0.13u
-XMRN2 RX QL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* Three inverters between Q and the output driver, because DOUT falls at SE after a 1 and one inverter let
+* that edge couple back into the deciding latch: a trip point 4 mV lower after a 1 than after a 0 at ff_hot
+* (sa_hysteresis). QB's chain carries the same loads.
+XMBQP QI Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMBQN QI Q VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMBQBP QIB QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMBQBN QIB QB VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMQ2P QN QI VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMQ2N QN QI VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMQ2BP QBN QIB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMQ2BN QBN QIB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMQ3P QD QN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMQ3N QD QN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMQ3BP QBD QBN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMQ3BN QBD QBN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * output driver
-* Drives the 10 fF DOUT load in a few tens of ps.
-XMOP DOUT QLB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMON DOUT QLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* While SE is high DOUT follows Q: it is pulled low as SE rises and pulled high once Q wins. A latch that has
+* not resolved by the end of the access therefore reads 0 whatever the last decision was, which the trim
+* cancels as offset, where a held DOUT made the decision stick (sa_hysteresis).
+XMOP DOUT QD VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMON DOUT QD XON VSS sg13_lv_nmos w=1.6u l=0.13u
+XMOE XON SE VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+
+* QBD's load, equal to QD's
+XMDBP VDD QBD VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMDBN VSS QBD VSS VSS sg13_lv_nmos w=1.6u l=0.13u
+
+* keeper, holds DOUT while SE is low
+XMKAP QLB DOUT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMKAN QLB DOUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMKBP DOUT QLB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMKBN DOUT QLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * trim decode
-* Minimum inverters: TRIM is static after calibration.
+* TPk and TNk go low, which turns their units on, for a set bit on the side that TRIM5 selects.
 XMS5P TRIM5B TRIM5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMS5N TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMB0P T0B TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -97,82 +105,83 @@ XEN4 TN4 T4B TRIM5 VDD VSS trim_driver
 
 * trim units
 * NMOS capacitors, gate on the D node, channel tied to the driver: on when the driver is low.
-* 0.15 x 0.18 um each, 31 a side, so the full code reaches at least 30 mV at ss_cold and sf_cold.
+* 0.15 x 0.34 um each, 31 a side: the full code reaches about 35 mV at ss_cold on the extracted amplifier.
 * The units repeat one device, 1-2-4-8-16 on each side, so they match.
 * DP side
-XMUP4_0 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_1 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_2 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_3 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_4 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_5 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_6 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_7 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_8 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_9 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_10 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_11 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_12 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_13 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_14 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP4_15 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_0 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_1 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_2 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_3 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_4 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_5 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_6 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP3_7 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP2_0 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP2_1 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP2_2 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP2_3 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP1_0 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP1_1 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUP0_0 TP0 DP TP0 VSS sg13_lv_nmos w=0.15u l=0.18u
+XMUP4_0 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_1 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_2 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_3 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_4 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_5 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_6 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_7 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_8 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_9 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_10 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_11 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_12 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_13 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_14 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_15 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_0 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_1 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_2 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_3 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_4 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_5 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_6 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP3_7 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP2_0 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP2_1 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP2_2 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP2_3 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP1_0 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP1_1 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP0_0 TP0 DP TP0 VSS sg13_lv_nmos w=0.15u l=0.34u
 * DN side
-XMUN4_0 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_1 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_2 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_3 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_4 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_5 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_6 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_7 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_8 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_9 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_10 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_11 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_12 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_13 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_14 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN4_15 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_0 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_1 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_2 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_3 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_4 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_5 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_6 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN3_7 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN2_0 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN2_1 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN2_2 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN2_3 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN1_0 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN1_1 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.18u
-XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.15u l=0.18u
+XMUN4_0 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_1 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_2 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_3 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_4 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_5 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_6 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_7 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_8 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_9 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_10 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_11 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_12 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_13 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_14 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_15 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_0 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_1 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_2 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_3 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_4 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_5 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_6 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN3_7 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN2_0 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN2_1 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN2_2 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN2_3 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN1_0 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN1_1 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.15u l=0.34u
 .ends
 
 .subckt trim_driver Y A B VDD VSS
-* NOR of the bit's complement and the side select, then an inverter: Y is low when the units are on.
+* NOR of the bit's complement and the side select, then an inverter, so every line is held by one
+* device of the same size in either state; the enabled units' channel charge flows through XMNO.
 XMPA X1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPB EN B X1 VDD sg13_lv_pmos w=0.6u l=0.13u
 XMNA EN A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMNB EN B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMPO Y EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMNO Y EN VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMNO Y EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends
 
 .subckt sense_amp INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS

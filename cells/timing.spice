@@ -1,13 +1,14 @@
 * clock phases, sense enable and self-timed word-line and write pulses
 .subckt timing CLK CAL WE PREB EQB WLEN SE SEB WEP VDD VSS
 
-* clock input, light load on the bench's clock
-XMCKP CLKB CLK VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-XMCKN CLKB CLK VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+* clock input
+* CLKB starts the word line: CLK fall to WL 0.34 ns at ss_cold (timing_phases).
+XMCKP CLKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
+XMCKN CLKB CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMTRP CK CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMTRN CK CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMCAP CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMCAN CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMWIP WEB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMWIN WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * precharge, low while CLK is high
 * drives 8 pull-ups and 3 fF of wire
@@ -21,16 +22,20 @@ XMEQN1 EQB CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEQN2 EQB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * sense-enable chain
-* Long channels set the delay from the CLK fall to SE. Four stages place SE where the slowest split
-* (sf_cold) has passed 80 mV at BLM/BLBM.
-XMS1P DS1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMS1N DS1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMS2P DS2 DS1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMS2N DS2 DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMS3P DS3 DS2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMS3N DS3 DS2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMS4P DSE DS3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMS4N DSE DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* Short-channel gates, so the delay follows the word-line path across corners. Most of it is in the third
+* stage, where two stacked NMOS (like the cell's read path) discharge a gate load, so it also follows the
+* cell current. Set for about 120 mV where the split is smallest (cell_split: 124 mV at sf_cold, 131 mV at
+* ss_cold, 151 mV at fs_hot, and 101 mV for the weakest of 16 mismatch samples at sf_cold).
+XMS1P DS1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMS1N DS1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2P DS2 DS1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMS2N DS2 DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3P DS3 DS2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMS3N DS3 DS2 DS3M VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3M DS3M DS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3C VSS DS3 VSS VSS sg13_lv_nmos w=0.18u l=0.5u
+XMS4P DSE DS3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMS4N DSE DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * sense enable, rises with the delayed clock and falls as soon as CLK rises
 XMSEA SEB CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -40,36 +45,72 @@ XMSED SEM DSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XMSEP SE SEB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMSEN SE SEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* word-line pulse chain
-* Five more long stages (an odd count, so DWLB falls) end the word line about 1 ns after the CLK fall at tt, which leaves more
-* than twice the write time at sf_cold and ends well before CLK rises at ss_cold.
-XMW1P DW1 DSE VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMW1N DW1 DSE VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* read kill
+* Taken two gates after CLKB, ahead of the SE chain's slow stage, because five gates follow it to the
+* word line. The read's word line then falls 71 ps after SE rises at tt and 122 ps at ss_cold
+* (timing_phases), so the bitlines stop near the split that SE saw.
+XMK1P K1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMK1N K1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMK2P KILL K1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMK2N KILL K1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* word-line window, EN = not(CAL + DWL + WEB.KILL)
+* WE is the logic's registered write enable and holds through the access, so a read ends on KILL and a
+* write on DWL. Calibration holds the window shut.
+XMENP1 ENP1 CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMENP2 ENP2 DWL ENP1 VDD sg13_lv_pmos w=1u l=0.13u
+XMENP3 EN WEB ENP2 VDD sg13_lv_pmos w=1u l=0.13u
+XMENP4 EN KILL ENP2 VDD sg13_lv_pmos w=1u l=0.13u
+XMENN1 EN CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMENN2 EN DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMENN3 EN WEB ENM VSS sg13_lv_nmos w=2u l=0.13u
+XMENN4 ENM KILL VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* word-line enable, from the CLK fall to the end of the window
+* CLKB is the late input, so it drives the NMOS next to the output.
+XMWLA WLX CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMWLB WLX EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMWLD WLX CLKB WLM VSS sg13_lv_nmos w=2u l=0.13u
+XMWLE WLM EN VSS VSS sg13_lv_nmos w=2u l=0.13u
+* drives 16 NAND inputs and 8 fF of wire; sized down as far as the 0.35 ns to the word line at ss_cold
+* allows, because this node is the largest share of the timing block's read energy
+XMWLP WLEN WLX VDD VDD sg13_lv_pmos w=4u l=0.13u
+XMWLN WLEN WLX VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+
+* write window
+* Runs only in a write. Five long stages hold the word line for 1.34 ns at sf_cold (timing_phases), about
+* six times the cell's write time there (write: 0.23 ns), and end the write pulse 2.10 ns after the CLK
+* fall at ss_cold, 0.4 ns before CLK rises.
+XMW0A DW0 CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMW0B DW0 WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMW0C DW0 CLKB DW0M VSS sg13_lv_nmos w=0.3u l=0.13u
+XMW0D DW0M WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMW1P DW1 DW0 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMW1N DW1 DW0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMW2P DW2 DW1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMW2N DW2 DW1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMW3P DW3 DW2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMW3N DW3 DW2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMW4P DW4 DW3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMW4N DW4 DW3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMW5P DWLB DW4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMW5N DWLB DW4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMW5P DWL DW4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMW5N DWL DW4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
-* word-line enable, the CLK fall up to the end of the chain, never in calibration
-XMWLA WLX CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMWLB WLX DWLB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMWLC WLX CALB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMWLD WLX CLKB WLM1 VSS sg13_lv_nmos w=1.5u l=0.13u
-XMWLE WLM1 DWLB WLM2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XMWLF WLM2 CALB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-* drives 16 NAND inputs and 8 fF of wire
-XMWLP WLEN WLX VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMWLN WLEN WLX VSS VSS sg13_lv_nmos w=2u l=0.13u
-
-* write pulse ends two stages after the word line, so the driver holds until the cell is closed
-XMX1P DX1 DWLB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMX1N DX1 DWLB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMX2P DWEB DX1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMX2N DWEB DX1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* write pulse end
+* Four stages after the window, so the driver holds until the cell is closed. DWL also gates the last
+* stage, so that a write right after a write finds the pulse ready as soon as the window resets.
+XMX1P DX1 DWL VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMX1N DX1 DWL VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMX2P DX2 DX1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMX2N DX2 DX1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMX3P DX3 DX2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMX3N DX3 DX2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMX4P DX4 DX3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMX4N DX4 DX3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMX5A DWEB DX4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMX5B DWEB DWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMX5C DWEB DX4 DX5M VSS sg13_lv_nmos w=0.3u l=0.13u
+XMX5D DX5M DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMWEA WEX CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMWEB WEX DWEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMWEC WEX WE VDD VDD sg13_lv_pmos w=0.6u l=0.13u

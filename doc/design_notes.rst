@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note below is a failure met while the first cut was designed, with its cause and the fix that is in the
-design now. Figures name the bench and corner that gave them. All of them come from schematic runs, because
-nothing is drawn yet.
+Each note below is a failure met while the read path was designed, with its cause and the fix that is in the
+design now. Figures name the bench and corner that gave them, and come from schematic runs unless a note says
+otherwise. Some come from a scratch testbench of the sense amplifier alone (inputs behind 2 kOhm and 20 fF,
+enable edges of 40 ps, 10 fF on DOUT), which is not part of the project; those notes say so.
 
 Column mux too slow for the split
 ---------------------------------
@@ -103,3 +104,69 @@ its range against an offset of the same size, but the bench holds the specificat
 trim whose reach varies less across corners (for example a unit whose capacitance switches with a fixed
 fraction of the D-node charge, not with the pair's overdrive); it is open, and the row stands in the pending
 list at those corners.
+
+Stage 2 set the untrimmed offset
+--------------------------------
+
+The first cut's amplifier had an untrimmed offset sigma of 11.2 mV over 16 samples at tt (``sa_offset``),
+against the 8 mV that the pair was sized for. With mismatch drawn on chosen devices only (the scratch
+testbench, 16 samples at tt), the D-gated pull-downs gave 6.6 mV on their own and the pair 4.9 mV. Those
+pull-downs were 0.6/0.13 um, about 14 mV of threshold sigma each, and reach the input divided by stage 1's
+gain at the moment they release, which is only two to three. They are now 1.2/0.26 um (3.5 mV alone), and the
+pair is 6/0.25 um in two fingers, 1.5 um2 a side. ``sa_offset`` now gives 5.8 mV at tt (16 samples).
+
+Note that a sigma taken from 16 samples moves by about 20% from one set of draws to another. Nearly the same
+circuit gave 7.9 mV with the pair as one finger and 5.8 mV as two, because the kit's model takes another path
+for an even finger count and so draws every device in a different order. We sized for about 6 mV, which keeps
+the 9 mV row of the project's own clear of that spread.
+
+Output path of four gates
+-------------------------
+
+The first cut took Q through an inverter into a NAND latch and then an output inverter, which is three gates
+for a 0 and four for a 1. With the latch resolved 0.28 ns after SE at ss_cold, DOUT followed only 0.38 ns later
+(scratch testbench). Q and QB now drive one inverter each, and those inverters drive DOUT and its mirror QLB
+directly, with a second inverter for the pull-down side. A weak keeper holds both through reset. SE to DOUT
+on the scratch testbench fell from 0.66 to 0.46 ns at ss_cold.
+
+Trim decode with unequal line drivers
+-------------------------------------
+
+A NAND2 per trim line saved twelve inverters, but it held an off line through one PMOS on one side and two on
+the other, and sank the charge of enabled units through a two-high stack. That gave a systematic offset of 2
+to 3 mV at tt and ff_hot and cut the trim's reach at ss_cold by a quarter (scratch testbench). The decode is
+back to a NOR and an inverter per line, so every line is held by one device of the same size in either state,
+and the inverter's NMOS, which sinks the enabled units' charge, is now 0.8 um.
+
+Dead band of an undecided latch at ss_cold
+------------------------------------------
+
+Near its trip point the latch comes to rest with Q and QB at mid-rail. At ss_cold, 1.08 V and -40 C, both
+devices barely conduct there, so it regenerates with a time constant near 1 ns. With DOUT held by a latch of
+its own, a decision that had not resolved when CLK rose left DOUT at its last value, so inputs within a band
+around the trip point repeated the last decision. With a strong latch (PMOS 2/0.16 um, NMOS 0.4/0.13 um) that
+band was 7.1 mV wide at ss_cold in a 1.6 ns access (``sa_hysteresis``), enough to spoil the calibration's last
+steps and the residual bisection. A stronger tail or larger latch devices made it wider, because they bring Q
+and QB to mid-rail sooner with less of the input's imbalance, and so did capacitance on Q and QB: the first
+drawn amplifier, with 6 fF of wiring on each, gave 9.8 mV (``sa_hysteresis`` on the extracted netlist).
+
+Two changes removed it. Long, weak latch NMOS (0.3/0.5 um) hold the resting point higher, where the PMOS
+still regenerate. And DOUT no longer holds through the access: it is pulled low as SE rises and pulled high
+once Q wins, and a keeper holds it only while SE is low. An undecided latch then reads 0 whatever came before,
+which shifts the trip point (0.3 mV at ss_cold on the schematic) but does not depend on the last decision, so
+the trim cancels it. The first version of that output stage drove DOUT from the inverter on Q, and the edge of
+DOUT falling at SE coupled back through that inverter into the deciding latch: the trip point after a 1 lay
+4.2 mV below that after a 0 at ff_hot and 5.3 mV at fs_hot (``sa_hysteresis``). Three inverters now stand
+between Q and the driver, with the same loads on QB's side, and ``sa_hysteresis`` gives no difference between
+the two trip points at any corner on the schematic.
+
+Read energy of the timing block
+-------------------------------
+
+With the read's word line ended right after SE, the bitlines stopped costing much, but ``read_energy`` still
+gave 584 fJ at tt on the schematic against the 600 fJ limit, and extraction adds to the amplifier's share.
+Splitting the supplies in a scratch copy of the bench showed the timing block at 353 fJ a read, six times its
+budget, and 122 fJ of it in the word-line enable: WLEN reaches sixteen NAND inputs every cycle through a driver
+sized for speed. The WLEN driver, its NAND and the clock inverter were made smaller, and the word-line drivers'
+WLEN devices too, as far as the 0.35 ns from the CLK fall to the word line at ss_cold allows (0.343 ns in
+``timing_phases``). The timing block fell to 300 fJ.

@@ -66,6 +66,7 @@ def test_known_split_and_no_errors():
     result = figures(run(READS, 0.1))
     assert result["errors"] == 0
     assert result["split_min_mv"] == pytest.approx(100.0, abs=1.0)
+    assert result["split_max_mv"] == pytest.approx(100.0, abs=1.0)
 
 
 def test_wrong_bit_counts():
@@ -73,12 +74,19 @@ def test_wrong_bit_counts():
 
 
 def test_split_the_wrong_way_is_negative():
-    assert figures(run(READS, 0.1, swap=True))["split_min_mv"] == pytest.approx(-100.0, abs=1.0)
+    result = figures(run(READS, 0.1, swap=True))
+    assert result["split_min_mv"] == pytest.approx(-100.0, abs=1.0)
+    assert result["split_max_mv"] == pytest.approx(-100.0, abs=1.0)
 
 
 @pytest.mark.parametrize("splits", [{2: 0.08, 3: 0.12, 4: 0.15}, {2: 0.15, 3: 0.12, 4: 0.08}])
 def test_smallest_split_in_either_order(splits):
     assert figures(run(READS, splits))["split_min_mv"] == pytest.approx(80.0, abs=1.0)
+
+
+@pytest.mark.parametrize("splits", [{2: 0.08, 3: 0.12, 4: 0.25}, {2: 0.25, 3: 0.12, 4: 0.08}])
+def test_largest_split_in_either_order(splits):
+    assert figures(run(READS, splits))["split_max_mv"] == pytest.approx(250.0, abs=1.0)
 
 
 def test_late_dout_is_an_error():
@@ -160,6 +168,20 @@ def test_post_fails_on_a_garbled_table(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert "error:" in done.stderr
+
+
+def test_post_fails_on_a_garbled_split(tmp_path):
+    # every column is there, but one BLM value is not a number, so no split may be printed
+    lines = ["time clk se dout blm blbm"] + [f"{n}e-10 0 0 0 1.2 1.2" for n in range(1, 6)]
+    lines[3] = "3e-10 0 0 0 1.2x 1.2"
+    (tmp_path / "checkerboard.dat").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    done = subprocess.run([sys.executable, "-m", "tuplatch.post", "checkerboard"], cwd=root, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "not a number" in done.stderr
+    assert "split_max_mv" not in done.stdout
 
 
 def test_stimulus_matches_requests():

@@ -54,10 +54,11 @@ def read_results(wave, requests, vdd, first_edge_ns, period_ns):
 
 
 def checkerboard(wave, requests, vdd, first_edge_ns, period_ns):
-    """errors (reads whose DOUT differs from the written bit) and split_min_mv."""
+    """errors (reads whose DOUT differs from the written bit), split_min_mv and split_max_mv."""
     results = read_results(wave, requests, vdd, first_edge_ns, period_ns)
     errors = sum(bit != request.data for request, bit, _ in results)
-    return {"errors": errors, "split_min_mv": 1e3 * min(split for _, _, split in results)}
+    splits = [split for _, _, split in results]
+    return {"errors": errors, "split_min_mv": 1e3 * min(splits), "split_max_mv": 1e3 * max(splits)}
 
 
 def calibration_cycles(wave, vdd):

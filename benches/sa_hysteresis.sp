@@ -1,0 +1,79 @@
+sense amplifier hysteresis: the trip point after a decision of 1 and after one of 0
+* Sense enable is high for 1.6 ns, as in the access phase of a read, and DOUT is read at its end. A decision
+* that has not resolved by then leaves DOUT at its last value, so the two trip points differ by the dead band.
+.param dv=0 code=0 vcm={vdd-0.04} last=1
+.param t5={code<0?0:vdd} mag={abs(code)}
+.param t0={floor(mag/1)-2*floor(mag/2)>0.5?vdd:0}
+.param t1={floor(mag/2)-2*floor(mag/4)>0.5?vdd:0}
+.param t2={floor(mag/4)-2*floor(mag/8)>0.5?vdd:0}
+.param t3={floor(mag/8)-2*floor(mag/16)>0.5?vdd:0}
+.param t4={floor(mag/16)-2*floor(mag/32)>0.5?vdd:0}
+
+XSA inp inn se seb tr0 tr1 tr2 tr3 tr4 tr5 dout vdd 0 sense_amp
+CL dout 0 10f
+VDD vdd 0 {vdd}
+
+* inputs at the read's common mode
+VP inps 0 {vcm+dv/2}
+VN inns 0 {vcm-dv/2}
+RP inps inp 1k
+RN inns inn 1k
+
+* trim code
+VT0 tr0s 0 {t0}
+VT1 tr1s 0 {t1}
+VT2 tr2s 0 {t2}
+VT3 tr3s 0 {t3}
+VT4 tr4s 0 {t4}
+VT5 tr5s 0 {t5}
+RT0 tr0s tr0 1k
+RT1 tr1s tr1 1k
+RT2 tr2s tr2 1k
+RT3 tr3s tr3 1k
+RT4 tr4s tr4 1k
+RT5 tr5s tr5 1k
+
+* sense enable drivers
+VCK ck 0 pulse({vdd} 0 0.4n 60p 60p 2.44n 5n)
+XI1P se ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+XI1N se ck 0 0 sg13_lv_nmos w=1u l=0.13u
+XI2P seb se vdd vdd sg13_lv_pmos w=2u l=0.13u
+XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.ic v(xsa.xcore.qlb)={vdd-last*vdd} v(dout)={last*vdd}
+.csparam vddc={vdd}
+.options method=gear reltol=1e-4 rshunt=1e11
+.save v(dout)
+
+.control
+let trip = vector(2)
+let side = 0
+while side lt 2
+  alterparam last = $&side
+  let lo = -0.02
+  let hi = 0.02
+  let k = 0
+  while k lt 10
+    let mid = (lo + hi) / 2
+    alterparam dv = $&mid
+    reset
+    tran 5p 2.05n
+    let final = v(dout)[length(v(dout)) - 1]
+    if final gt $&vddc / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  let trip[side] = (lo + hi) / 2 * 1000
+  let side = side + 1
+end
+let trip_after_0_mv = trip[0]
+let trip_after_1_mv = trip[1]
+let dead_band_mv = trip[0] - trip[1]
+echo "trip_after_0_mv = $&trip_after_0_mv"
+echo "trip_after_1_mv = $&trip_after_1_mv"
+echo "dead_band_mv = $&dead_band_mv"
+.endc
+.end
