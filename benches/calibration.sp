@@ -70,6 +70,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 let half = $&vddc / 2
+let tenth = $&vddc / 10
 
 * calibration, checked 1 ns after each rising edge from the seventh on
 let check_at = 34e-9
@@ -106,10 +107,11 @@ delete all
 stop when time > $&stop_at
 resume
 
-* bisection on the injected difference; the split is measured at the amplifier's inputs when SE rises
-* About a fifth of the difference reaches the inputs, so the range is about +/-8 mV there and six steps leave
-* a bracket of about 0.25 mV.
-let common = 0.25
+* bisection on the injected difference; the split is measured at the amplifier's inputs as SE starts to rise
+* (10% of VDD), before SE's edge couples into them. About a fifth of the difference reaches the inputs, so the
+* range is about +/-8 mV there and six steps leave a bracket of about 0.25 mV. The common step puts the inputs
+* about 60 mV below VDD at SE, where a read's bitlines are.
+let common = 0.45
 let reach = 0.04
 let low = -reach
 let high = reach
@@ -132,7 +134,7 @@ while step lt 6
   resume
   let n = length(time)
   let t_sense = -1
-  meas tran t_sense when v(xcol.se)=$&half rise=last
+  meas tran t_sense when v(xcol.se)=$&tenth rise=last
   if t_sense lt stop_at - 5e-9
     echo "error: no SE in bisection step $&step"
     quit 1
@@ -141,8 +143,9 @@ while step lt 6
   meas tran input_n find v(xcol.blbm) at=$&t_sense
   let split = input_p - input_n
   let split_mv = split * 1000
+  let below_mv = ($&vddc - (input_p + input_n) / 2) * 1000
   let decision = v(dout)[n-1] gt half
-  echo "step $&step: difference $&middle V, split $&split_mv mV, decision $&decision"
+  echo "step $&step: difference $&middle V, split $&split_mv mV, common mode $&below_mv mV below VDD, decision $&decision"
   if decision
     let high = middle
     let split_high = split
@@ -168,5 +171,6 @@ else
   end
 end
 echo "offset_mv = $&offset_mv"
+echo "input_below_vdd_mv = $&below_mv"
 .endc
 .end

@@ -12,6 +12,10 @@ astim [rst_n_d a_row0_d a_row1_d a_row2_d a_row3_d a_col0_d a_col1_d we_d din_d]
 .tran 100p 706n
 
 .control
+* ngspice cuts trtol to 1 when XSPICE devices are present. Its default of 7 gave the same errors and splits
+* within 3.3 mV of trtol 1 (checkerboard at tt, extracted amplifier, 122.0 against 125.3 mV) in 287 s
+* instead of 548 s.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

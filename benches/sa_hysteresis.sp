@@ -71,7 +71,7 @@ while side lt 2
 end
 let trip_after_0_mv = trip[0]
 let trip_after_1_mv = trip[1]
-let dead_band_mv = trip[0] - trip[1]
+let dead_band_mv = abs(trip[0] - trip[1])
 echo "trip_after_0_mv = $&trip_after_0_mv"
 echo "trip_after_1_mv = $&trip_after_1_mv"
 echo "dead_band_mv = $&dead_band_mv"

@@ -44,16 +44,18 @@ XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
 .save v(dout)
 
 .control
-let lo = -0.06
-let hi = 0.06
+* Eight steps over +/-48 mV leave a bracket of 0.375 mV. Sense enable is high for 1.6 ns, as in a read's access.
+* A trip point beyond the range is reported at the range's end.
+let lo = -0.048
+let hi = 0.048
 let k = 0
-while k < 11
+while k lt 8
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
   reset
-  tran 5p 2.8n
+  tran 5p 2.05n
   let final = v(dout)[length(v(dout)) - 1]
-  if final > $&vddc / 2
+  if final gt $&vddc / 2
     let hi = mid
   else
     let lo = mid
@@ -61,6 +63,12 @@ while k < 11
   let k = k + 1
 end
 let offset_mv = (lo + hi) / 2 * 1000
+if hi lt -0.0475
+  let offset_mv = -48
+end
+if lo gt 0.0475
+  let offset_mv = 48
+end
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -72,6 +72,7 @@ set decap_node_p = xsa.xcore.cdp
 set decap_node_n = xsa.xcore.cdn
 save v(xcol.$decap_node_p) v(xcol.$decap_node_n)
 let half = $&vddc / 2
+let tenth = $&vddc / 10
 
 * codes in the order run, and the cases at each: the split is taken from the trip point (or from zero at
 * TRIM 0) for the row, and from zero for the uncancelled cases, which no row reads
@@ -223,8 +224,11 @@ while t lt 3
       echo "error: no SE in cycle $&cycle"
       quit 1
     end
-    meas tran input_p find v(xcol.blm) at=$&t_se
-    meas tran input_n find v(xcol.blbm) at=$&t_se
+    * the split is taken as SE starts to rise (10% of VDD), before SE's edge couples into the inputs
+    let t_split = -1
+    meas tran t_split when v(xcol.se)=$&tenth rise=last
+    meas tran input_p find v(xcol.blm) at=$&t_split
+    meas tran input_n find v(xcol.blbm) at=$&t_split
     meas tran dout_at_se find v(dout) at=$&t_se
     let split = input_p - input_n
     let decision = v(dout)[n-1] gt half

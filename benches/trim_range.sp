@@ -44,25 +44,26 @@ XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
 .save v(dout)
 
 .control
+* Ten steps over +/-120 mV leave a bracket of 0.23 mV. Sense enable is high for 1.6 ns, as in a read's access.
 let trip = vector(3)
 let codes = vector(3)
 let codes[0] = 0
 let codes[1] = 31
 let codes[2] = -31
 let c = 0
-while c < 3
+while c lt 3
   let codevalue = codes[c]
   alterparam code = $&codevalue
   let lo = -0.12
   let hi = 0.12
   let k = 0
-  while k < 12
+  while k lt 10
     let mid = (lo + hi) / 2
     alterparam dv = $&mid
     reset
-    tran 5p 2.8n
+    tran 5p 2.05n
     let final = v(dout)[length(v(dout)) - 1]
-    if final > $&vddc / 2
+    if final gt $&vddc / 2
       let hi = mid
     else
       let lo = mid
@@ -78,7 +79,7 @@ let trip_minus_mv = trip[2]
 let upper = trip[1] - trip[0]
 let lower = trip[0] - trip[2]
 let range_mv = upper
-if lower < upper
+if lower lt upper
   let range_mv = lower
 end
 let lsb_mv = range_mv / 31

@@ -12,8 +12,8 @@ XMWIN WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * precharge, low while CLK is high
 * drives 8 pull-ups and 3 fF of wire
-XMPRP PREB CK VDD VDD sg13_lv_pmos w=3u l=0.13u
-XMPRN PREB CK VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XMPRP PREB CK VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMPRN PREB CK VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * equalize, also held low through calibration
 XMEQP1 EQX CK VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -37,13 +37,28 @@ XMS3C VSS DS3 VSS VSS sg13_lv_nmos w=0.18u l=0.5u
 XMS4P DSE DS3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMS4N DSE DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* sense enable, rises with the delayed clock and falls as soon as CLK rises
-XMSEA SEB CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMSEB SEB DSE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMSEC SEB CLKB SEM VSS sg13_lv_nmos w=1.2u l=0.13u
+* sense window, low from the delayed clock until CLK rises
+XMSEA SEW CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMSEB SEW DSE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMSEC SEW CLKB SEM VSS sg13_lv_nmos w=1.2u l=0.13u
 XMSED SEM DSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XMSEP SE SEB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMSEN SE SEB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMSWP SWD SEW VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMSWN SWD SEW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMSXP SEWD SWD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMSXN SEWD SWD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* sense enable and the amplifier's header enable
+* SEB falls a gate after SE rises and rises a gate before SE falls, so the amplifier's latch headers never
+* conduct while its decap charge switches (on while SE is low) do. Otherwise the rail feeds the latch through
+* both while the D-gated pull-downs still hold Q and QB low.
+XMSEP1 SE SEW VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMSEP2 SE SEWD VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMSEN1 SE SEW SEN VSS sg13_lv_nmos w=2u l=0.13u
+XMSEN2 SEN SEWD VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMSBP1 SEB SE VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMSBP2 SEB SWD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMSBN1 SEB SE SBN VSS sg13_lv_nmos w=1.5u l=0.13u
+XMSBN2 SBN SWD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * read kill
 * Taken two gates after CLKB, ahead of the SE chain's slow stage, because five gates follow it to the
@@ -51,8 +66,8 @@ XMSEN SE SEB VSS VSS sg13_lv_nmos w=1u l=0.13u
 * (timing_phases), so the bitlines stop near the split that SE saw.
 XMK1P K1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMK1N K1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMK2P KILL K1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMK2N KILL K1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMK2P KILL K1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMK2N KILL K1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * word-line window, EN = not(CAL + DWL + WEB.KILL)
 * WE is the logic's registered write enable and holds through the access, so a read ends on KILL and a
@@ -63,8 +78,8 @@ XMENP3 EN WEB ENP2 VDD sg13_lv_pmos w=1u l=0.13u
 XMENP4 EN KILL ENP2 VDD sg13_lv_pmos w=1u l=0.13u
 XMENN1 EN CAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMENN2 EN DWL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMENN3 EN WEB ENM VSS sg13_lv_nmos w=2u l=0.13u
-XMENN4 ENM KILL VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMENN3 EN WEB ENM VSS sg13_lv_nmos w=1.2u l=0.13u
+XMENN4 ENM KILL VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * word-line enable, from the CLK fall to the end of the window
 * CLKB is the late input, so it drives the NMOS next to the output.

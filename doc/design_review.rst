@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, from the specification and the plan alone. A second
-set of cases came from another reading of the plan and the specification, without simulation. Each finding is
-listed with the fix that is now in the design and the bench or test that covers it. No requirement was eased.
+set of cases came from another reading of the plan and the specification, without simulation, and a third
+from a review of the built first cut. Each finding is listed with the fix that is now in the design and the
+bench or test that covers it. No requirement was eased.
 
 First review of the plan
 ------------------------
@@ -63,7 +64,7 @@ First review of the plan
      - A "decap off" comparison with the charge switches held off leaves the pull-ups without charge, so DOUT
        never moves and the failed measure voids the run.
      - The comparison is a rail-fed variant, listed in the bench's ``may_fail`` and in no locked row.
-     - ``sense_delay`` prints ``t_se_dout_railfed_ns``.
+     - ``sense_delay_railfed``, run by ``make railfed`` outside CI, prints ``t_se_dout_railfed_ns``.
    * - DR8
      - breaks the 30-minute CI target
      - A residual-offset bench that replays reset and the search at every bisection step costs five times the
@@ -106,6 +107,54 @@ Second reading of the plan
      - ``calibration`` and ``residual_offset`` hold WE high with toggling data through the calibration;
        ``checkerboard`` makes write requests during calibration; the logic's unit test.
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4.1
+     - breaks read energy once the amplifier is extracted
+     - The read word line stayed open 1.6 ns, so every read swung a bitline by about 1 V (split at SE 482 mV at
+       ss_cold, 831 mV at tt) and read energy was 591.7 fJ against 600.
+     - A read's word line ends one gate or two after SE (a kill signal two gates after the clock), a write keeps
+       its long window, and the SE chain moved earlier with a stage that follows the cell's read current.
+     - ``checkerboard`` (``split_min_mv``, ``split_max_mv``) at every corner; the rows ``cell_split_weakest``
+       (16 samples at ss_cold and sf_cold, at least 80 mV) and ``cell_split_ceiling`` (at most 250 mV at every
+       corner); ``read_energy``.
+   * - R4.2
+     - breaks CI on a two-core machine
+     - The sign-off took about 16,400 s of simulation, 65% of it in ``residual_offset``.
+     - ``residual_offset`` starts at READY and bisects about 8 mV each side in six steps, with its step cap and
+       tolerances chosen by comparison with a tight reference; the rail-fed comparison moved to ``make railfed``.
+     - The datasheet's run-time table and the sum over the last whole run.
+   * - R4.3
+     - costs trim range and delay once extracted
+     - D, Q and QB carried no wire estimate, and the trim acts through its share of the D nodes.
+     - Estimates (5 fF on D, 1 fF on Q) sized the schematic; the trim unit grew to 0.15/0.34 um; the drawn
+       amplifier replaced them (10.7 fF on D, 1.9 fF on Q, extracted).
+     - ``trim_range`` at ss_cold and sf_cold on the extracted amplifier; ``sense_delay``.
+   * - R4.4
+     - misses the specification's sizing
+     - Untrimmed sigma 11.45 mV at tt, about 10 mV of it from stage 2.
+     - D-gated pull-downs four times the area, pair 1.5 um2 a side in two fingers.
+     - Rows ``sa_offset_sigma`` (16 samples at tt, sigma at most 9 mV) and ``sa_offset_sigma_slow``
+       (printed at ss_cold and sf_cold).
+   * - R4.5
+     - holds a locked row pending on a state no part reaches
+     - ``sense_delay`` applied TRIM +31 and -31 to an amplifier with no offset, so at ff_hot the 80 mV split
+       read as -14.4 mV.
+     - At TRIM +31 and -31 the bench bisects that code's trip point and applies 80 mV from it; the row's
+       figure is the worst of TRIM 0, +31 and -31. The uncancelled cases are printed as
+       ``t_se_dout_uncancelled_ns``, in ``may_fail`` and no row.
+     - ``sense_delay`` at every corner; the uncancelled misses are listed in the design notes.
+
 Cases found by the project's runs
 ---------------------------------
 
@@ -123,5 +172,37 @@ Cases found by the project's runs
      - The trim step follows the input pair's overdrive, so a unit sized for 30 mV at ss_cold gives a full code
        of 94.4 mV at ff_hot and 91.1 mV at fs_hot. At TRIM +31 and -31 with the data against the trim, the 80 mV
        input is outweighed and the amplifier decides the wrong way.
-     - None yet: a trim whose reach varies less across corners is needed. The row stands in the pending list.
+     - The pair now runs nearer weak inversion (83 mV at ff_hot, 37 mV at ss_cold, extracted), and the bench
+       takes TRIM +31 and -31 from their trip points (R4.5). The uncancelled cases stay printed, and still
+       fail at the hot corners.
      - ``trim_range`` and ``sense_delay`` at all five corners in the whole sign-off run.
+   * - R3.2
+     - breaks residual offset at ss_cold
+     - An undecided latch left DOUT at its last value, so inputs within 7.1 mV (schematic) and 9.8 mV (first
+       drawn amplifier) around the trip point repeated the last decision at ss_cold in a 1.6 ns access.
+     - Long, weak latch NMOS; Q and QB short in the layout (1.9 fF); DOUT pulled low at SE and high once Q
+       wins, so an undecided latch reads 0 whatever came before.
+     - ``sa_hysteresis`` (trip points after a 1 and after a 0, block bench), ``residual_offset``.
+   * - R3.3
+     - breaks residual offset at the hot corners
+     - With DOUT driven from the first inverter on Q, DOUT's fall at SE after a 1 coupled back into the
+       deciding latch: the trip point after a 1 lay 4.2 mV (ff_hot) and 5.3 mV (fs_hot) below that after a 0.
+       ``residual_offset`` at ff_hot gave 5.7 mV with no mismatch.
+     - Three inverters between Q and the driver, the same loads on QB.
+     - ``sa_hysteresis``, ``residual_offset`` at every corner.
+   * - R3.4
+     - costs 2 to 3 mV of offset and a quarter of the trim range
+     - A NAND per trim line held the off lines through one PMOS on one side and two on the other.
+     - NOR and inverter per line, as in the plan, with a 0.8 um output NMOS.
+     - ``trim_range`` (``trip_zero_mv`` beside the range).
+   * - R3.5
+     - breaks read energy once extracted
+     - The timing block took 353 fJ of a 584 fJ read at tt on the schematic, 122 fJ of it in WLEN.
+     - Smaller WLEN driver, its NAND, the clock inverter and the word-line drivers' WLEN devices.
+     - ``read_energy``; ``timing_phases`` (CLK fall to word line 0.343 ns at ss_cold).
+   * - R3.6
+     - voids ``residual_offset`` at ff_hot
+     - With SE moved earlier, the bench's split injection 0.25 ns after the CLK fall came after SE at ff_hot
+       (0.23 ns), and the bisection measured nothing but passed.
+     - The injection follows PREB's rise in the same run.
+     - ``residual_offset`` prints the split at the inputs at SE; ``calibration``.

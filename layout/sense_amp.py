@@ -289,12 +289,15 @@ def box_um(box):
 
 
 def pack(drawing, start, gap, row, devices, side):
-    """Places devices leftwards from x = start, gap apart; returns the left end."""
+    """Places devices leftwards from x = start, gap apart; returns the left end. A device may end in a dict
+    of keywords for Drawing.device, in which row gives it a row of its own."""
     x = start
-    for kind, w, l, ng, nets, gate, *tracks in devices:
+    for kind, w, l, ng, nets, gate, *options in devices:
+        options = dict(options[0]) if options else {}
+        own_row = options.pop("row", row)
         cell, shape = drawing.pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         width = shape["active"][2] - shape["active"][0]
-        drawing.device(kind, w, l, ng, x - width, row, nets, gate, side, *tracks)
+        drawing.device(kind, w, l, ng, x - width, own_row, nets, gate, side, **options)
         x -= width + gap
     return x + gap
 
@@ -439,7 +442,7 @@ def build():
     c2 = Channel(r2.edge + 0.25 + 0.5,
                  [["VDD"], [f"X1P{k}" for k in range(5)] + [f"X1N{k}" for k in range(5)], enables + complements,
                   [], ["TP0", "TN0"], ["TP1", "TN1"], ["TP2", "TN2"], ["TP3", "TN3"], ["TP4", "TN4"], [],
-                  ["VSS"], ["INP"], ["INN"], ["SE"]])
+                  ["VSS"]])
     local = 2  # track of c2 that holds the pieces between the two trim drivers' outputs
     r2.sd_channel = c2
 
@@ -449,8 +452,14 @@ def build():
     # Stage 2's gates come down from above onto the upper track.
     c3 = Channel(top_unit + 0.64 + 0.5, [["TAIL"], ["VSS"], [], [], [], ["DP", "DN"]])
     D_LOW, D_HIGH = 3, 5
-    pair_row = Row(top_unit + 0.3, False, c3, c2)
-    channels = [c0, c1, c2, c3]
+    pair_row = Row(top_unit + 0.3, False, c3, None)
+    # The inputs take their gates on a channel of their own just under the pair, each track between VSS
+    # shields, and the tail takes SE from above, so that no SE or other signal runs beside either input.
+    pair_gate = pair_row.edge - 1.5 - 0.34
+    inputs = Channel(pair_gate - 5 * PITCH, [["VSS"], ["INN"], ["VSS"], ["INP"], ["VSS"]])
+    tail_gate = Channel(pair_row.edge - 1.0 - 0.34 + PITCH, [["SE"]])
+    pair_row.gate_channel = inputs
+    channels = [c0, c1, c2, c3, inputs, tail_gate]
 
     # Trim decode at the centre, TRIM5's inverter last
     for i in range(6):
@@ -487,17 +496,37 @@ def build():
     minus = ("nmos", 3, 0.25, 2, ["TAIL", "DN", "TAIL"], "INN")
     tail = ("nmos", 1, 0.13, 1, ["TAIL", "VSS"], "SE")
     pair_half = (2 * 0.93 + 4 * 1.56 + 0.81 + 6 * 0.4) / 2
-    pack(d, pair_half, 0.4, pair_row, [dummy, plus + ({"DP": D_LOW},), minus, tail,
-                                       minus + ({"DN": D_LOW},), plus, dummy], 1)
+    dummy_row = Row(pair_row.edge, False, c3, c2)
+    tail_row = Row(pair_row.edge, False, c3, tail_gate)
+    pack(d, pair_half, 0.4, pair_row,
+         [dummy + ({"row": dummy_row},), plus + ({"tracks": {"DP": D_LOW}},), minus, tail + ({"row": tail_row},),
+          minus + ({"tracks": {"DN": D_LOW}},), plus, dummy + ({"row": dummy_row},)], 1)
     d.jog("DP", -0.55, c3, D_HIGH, D_HIGH - 1)
     d.jog("DP", 0.55, c3, D_HIGH - 1, D_LOW)
     d.jog("DN", 0.0, c3, D_LOW, D_HIGH)
     # DP must reach the far plus device, so DN's lower track runs out under DP's stub as well, which gives both
     # D nodes the same length of track
     c3.pin("DN", -pair_half + 2.11, D_LOW)
-    d.label("INP", METAL3, -pair_half + 1.33 + 0.78, c2.y("INP"))
-    d.label("INN", METAL3, -pair_half + 3.29 + 0.78, c2.y("INN"))
-    d.label("SE", METAL3, 0.0, c2.y("SE"))
+
+    # Input tracks. The outer INP stubs run on down to INN's track, and INN's track out under them, so
+    # that each input has the same Metal2, Metal3 and crossings as the other.
+    low, high = inputs.y("INN"), inputs.y("INP")
+    for x in inputs.xs("INP"):
+        d.rect(METAL2, x - 0.1, low - END, x + 0.1, high)
+        inputs.pin("INN", x)
+
+    # VSS shields, held by the dummies' gate stubs and by a Metal2 line on the axis. That line stands beside
+    # the INN stubs as the dummies' stubs stand beside the INP ones, and it stops at Metal2 spacing below
+    # the tail's gate pad.
+    d.rect(METAL2, -0.1, inputs.y0 - END, 0.1, pair_gate + 0.09)
+    dummy_x = pair_half - 0.93 / 2
+    for x in (-dummy_x, 0.0, dummy_x):
+        for index in (0, 2, 4):
+            d.via(VIA2, x, inputs.y0 + PITCH * index)
+            inputs.pin("VSS", x, index)
+    edge = min(inputs.xs("INP"))
+    d.label("INP", METAL3, edge, high)
+    d.label("INN", METAL3, edge, low)
 
     # Trim arrays beside the pair
     for side in (1, -1):
@@ -650,8 +679,9 @@ def build():
         d.spine("VDD", vss_x - 0.6, [c2, c4, c5], side)
 
     # Sense enable to both ends, and the remaining ports
-    d.spine("SE", 0.0, [c2, c4])
+    d.spine("SE", 0.0, [tail_gate, c4])
     d.tracks(channels)
+    d.label("SE", METAL3, 0.0, c4.y("SE"))
     d.label("SEB", METAL3, 0.0, c4.y("SEB"))
     d.label("DOUT", METAL3, min(c5.xs("DOUT")), c5.y("DOUT"))
     d.label("VDD", METAL3, 0.0, c4.y("VDD"))
