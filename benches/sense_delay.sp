@@ -105,7 +105,7 @@ let mirror_reach = 0.012
 let beyond = 0.08
 let set_margin = 0.12
 
-* sink per volt of split on each bitline, a first guess that every cycle of 40 mV or more refines from its own
+* sink per volt of split on each bitline, a first guess that every cycle of 10 mV or more refines from its own
 * split; a side not yet used takes the other side's value
 let gain_p = 16e-6 / 0.08
 let gain_n = 16e-6 / 0.08
@@ -232,7 +232,7 @@ while t lt 3
     meas tran dout_at_se find v(dout) at=$&t_se
     let split = input_p - input_n
     let decision = v(dout)[n-1] gt half
-    if abs(target) gt 0.04 and abs(split) gt 0.004
+    if abs(target) gt 0.01 and abs(split) gt 0.004
       if target lt 0
         let gain_p = gain_p * target / split
         let used_p = 1
@@ -358,9 +358,15 @@ let split_min_mv = split_min * 1000
 let split_max_mv = split_max * 1000
 let decap_at_se_ratio = decap_min / $&vddc
 let sa_idle_ua = idle_max * 1e6
+* the trim's reach with the inputs on the bitlines, the smaller side
+let trim_reach_mv = trip_plus_mv
+if -trip_minus_mv lt trim_reach_mv
+  let trim_reach_mv = -trip_minus_mv
+end
 echo "cycles = $&cycle"
 echo "trip_plus_mv = $&trip_plus_mv"
 echo "trip_minus_mv = $&trip_minus_mv"
+echo "trim_reach_mv = $&trim_reach_mv"
 echo "split_min_mv = $&split_min_mv"
 echo "split_max_mv = $&split_max_mv"
 echo "decap_at_se_ratio = $&decap_at_se_ratio"

@@ -105,72 +105,73 @@ XEN4 TN4 T4B TRIM5 VDD VSS trim_driver
 
 * trim units
 * NMOS capacitors, gate on the D node, channel tied to the driver: on when the driver is low.
-* 0.15 x 0.34 um each, 31 a side: the full code reaches about 35 mV at ss_cold on the extracted amplifier.
+* 0.19 x 0.34 um each, 31 a side, for 30 mV of reach at ss_cold with the inputs on the bitlines, where the
+* common-mode kick of the decision lowers the trim step a quarter below that with stiff inputs (sense_delay).
 * The units repeat one device, 1-2-4-8-16 on each side, so they match.
 * DP side
-XMUP4_0 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_1 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_2 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_3 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_4 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_5 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_6 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_7 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_8 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_9 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_10 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_11 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_12 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_13 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_14 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP4_15 TP4 DP TP4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_0 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_1 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_2 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_3 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_4 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_5 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_6 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP3_7 TP3 DP TP3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP2_0 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP2_1 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP2_2 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP2_3 TP2 DP TP2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP1_0 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP1_1 TP1 DP TP1 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUP0_0 TP0 DP TP0 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUP4_0 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_1 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_2 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_3 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_4 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_5 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_6 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_7 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_8 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_9 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_10 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_11 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_12 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_13 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_14 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP4_15 TP4 DP TP4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_0 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_1 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_2 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_3 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_4 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_5 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_6 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP3_7 TP3 DP TP3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP2_0 TP2 DP TP2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP2_1 TP2 DP TP2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP2_2 TP2 DP TP2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP2_3 TP2 DP TP2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP1_0 TP1 DP TP1 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP1_1 TP1 DP TP1 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUP0_0 TP0 DP TP0 VSS sg13_lv_nmos w=0.19u l=0.34u
 * DN side
-XMUN4_0 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_1 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_2 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_3 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_4 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_5 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_6 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_7 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_8 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_9 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_10 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_11 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_12 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_13 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_14 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN4_15 TN4 DN TN4 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_0 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_1 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_2 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_3 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_4 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_5 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_6 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN3_7 TN3 DN TN3 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN2_0 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN2_1 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN2_2 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN2_3 TN2 DN TN2 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN1_0 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN1_1 TN1 DN TN1 VSS sg13_lv_nmos w=0.15u l=0.34u
-XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.15u l=0.34u
+XMUN4_0 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_1 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_2 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_3 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_4 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_5 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_6 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_7 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_8 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_9 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_10 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_11 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_12 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_13 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_14 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN4_15 TN4 DN TN4 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_0 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_1 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_2 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_3 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_4 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_5 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_6 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN3_7 TN3 DN TN3 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN2_0 TN2 DN TN2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN2_1 TN2 DN TN2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN2_2 TN2 DN TN2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN2_3 TN2 DN TN2 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN1_0 TN1 DN TN1 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN1_1 TN1 DN TN1 VSS sg13_lv_nmos w=0.19u l=0.34u
+XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.19u l=0.34u
 .ends
 
 .subckt trim_driver Y A B VDD VSS

@@ -24,8 +24,8 @@ XMEQN2 EQB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * sense-enable chain
 * Short-channel gates, so the delay follows the word-line path across corners. Most of it is in the third
 * stage, where two stacked NMOS (like the cell's read path) discharge a gate load, so it also follows the
-* cell current. Set for about 120 mV where the split is smallest (cell_split: 124 mV at sf_cold, 131 mV at
-* ss_cold, 151 mV at fs_hot, and 101 mV for the weakest of 16 mismatch samples at sf_cold).
+* cell current. Set for about 120 mV where the split is smallest (cell_split: 121 mV at sf_cold, 128 mV at
+* ss_cold, 165 mV at fs_hot).
 XMS1P DS1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMS1N DS1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS2P DS2 DS1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -33,7 +33,7 @@ XMS2N DS2 DS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS3P DS3 DS2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMS3N DS3 DS2 DS3M VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS3M DS3M DS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS3C VSS DS3 VSS VSS sg13_lv_nmos w=0.18u l=0.5u
+XMS3C VSS DS3 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 XMS4P DSE DS3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMS4N DSE DS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -42,27 +42,20 @@ XMSEA SEW CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMSEB SEW DSE VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMSEC SEW CLKB SEM VSS sg13_lv_nmos w=1.2u l=0.13u
 XMSED SEM DSE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XMSWP SWD SEW VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMSWN SWD SEW VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMSXP SEWD SWD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMSXN SEWD SWD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* sense enable and the amplifier's header enable
-* SEB falls a gate after SE rises and rises a gate before SE falls, so the amplifier's latch headers never
-* conduct while its decap charge switches (on while SE is low) do. Otherwise the rail feeds the latch through
-* both while the D-gated pull-downs still hold Q and QB low.
-XMSEP1 SE SEW VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMSEP2 SE SEWD VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMSEN1 SE SEW SEN VSS sg13_lv_nmos w=2u l=0.13u
-XMSEN2 SEN SEWD VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMSBP1 SEB SE VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XMSBP2 SEB SWD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-XMSBN1 SEB SE SBN VSS sg13_lv_nmos w=1.5u l=0.13u
-XMSBN2 SBN SWD VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* sense enable, then the amplifier's header enable from it
+* SEB is taken from SE, so the latch headers open a gate after the decap charge switches close (both follow SE
+* inside the amplifier). With SEB first, the rail fed the latch through both while the D-gated pull-downs
+* held Q and QB low. As SE falls the order is the other way, but the D nodes take longer than a gate to pull
+* Q and QB down again, so no current flows then.
+XMSEP SE SEW VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMSEN SE SEW VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMSBP SEB SE VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMSBN SEB SE VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * read kill
 * Taken two gates after CLKB, ahead of the SE chain's slow stage, because five gates follow it to the
-* word line. The read's word line then falls 71 ps after SE rises at tt and 122 ps at ss_cold
+* word line. The read's word line then falls 58 ps after SE rises at tt, 102 ps at ss_cold and 31 ps at ff_hot
 * (timing_phases), so the bitlines stop near the split that SE saw.
 XMK1P K1 CLKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMK1N K1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -155,6 +155,65 @@ Review of the first cut
        ``t_se_dout_uncancelled_ns``, in ``may_fail`` and no row.
      - ``sense_delay`` at every corner; the uncancelled misses are listed in the design notes.
 
+Review of the changed design
+----------------------------
+
+The timing block's read kill and write window, and the sense amplifier's new output stage, changed the plan, so
+one more reviewer who had no part in them worked cases through the changed circuits with short simulations of
+their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5.1
+     - breaks residual offset on the extracted amplifier
+     - The drawn amplifier coupled SE onto INN with 0.533 fF and onto INP with 0.016 fF, and INP had 2 fF more
+       to ground. SE's edge then kicked INN by about 6 mV at tt, which the equalizer bled off during the
+       calibration but a read kept: the residual came to 6.2 mV at ff_hot, and the bench, which took the input
+       at SE's crossing, after the kick, could not see most of it.
+     - INP and INN drawn alike (within 0.01 fF in total and in every coupling to a switching net), the tail fed
+       SE from above, away from the inputs. The benches take the input as SE starts to rise (10% of VDD).
+     - ``residual_offset`` and ``sense_delay`` at every corner; ``sa_hysteresis`` (``trip_after_0_mv`` on the
+       extracted amplifier).
+   * - R5.2
+     - would break residual offset at ff_hot and fs_hot, unguarded
+     - With DOUT driven from the first inverter on Q, the trip point after two 1s differed from that after two
+       0s by 5.6 mV at ff_hot and 6.3 mV at fs_hot, and no row could see it, because ``sa_offset`` and
+       ``trim_range`` start every run from the same DOUT.
+     - Three inverters between Q and the driver (already in the design when the finding came in); the dead band
+       is now a row.
+     - Row ``sa_dead_band`` (``sa_hysteresis``, at most 0.5 mV at every corner).
+   * - R5.3
+     - ``sense_delay`` printed no value at ss_cold, extracted
+     - The trip search at TRIM -31 assumed a split proportional to the sink current, while the split measured
+       at SE carried R5.1's constant kick, and it ran out of steps.
+     - R5.1's fixes: symmetric inputs, and the split taken before SE's edge.
+     - ``sense_delay`` at every corner.
+   * - R5.4
+     - misses the decaps' 0.95 VDD at SE at ff_hot, costs about 13 fJ a read
+     - SEB opened the latch headers one gate before SE closed the decap charge switches, so the rail fed the
+       latch through both while the D-gated pull-downs held Q and QB low: 0.944 VDD at SE at ff_hot.
+     - The timing block makes SEB fall a gate after SE rises and rise a gate before SE falls.
+     - ``sense_delay`` (``decap_at_se_ratio``); ``read_energy``.
+   * - R5.5
+     - understates the drift between calibration and read by up to about 0.5 mV
+     - The residual bisection put the inputs 22 to 24 mV below VDD at SE, where a read's bitlines sit about 55 mV
+       below it.
+     - The bench's common step puts the inputs about 65 mV below VDD and prints where they are.
+     - ``residual_offset`` (``input_below_vdd_mv``).
+
+Cases that the reviewer worked and found to hold: the read word line after two writes ends 29 to 105 ps after SE;
+the write window and write pulse end 0.40 ns before CLK rises at ss_cold; CAL opens no word line at any corner
+and SE still fires; WE changing at the rising edge glitches nothing; the keeper holds DOUT through the precharge
+at ff_hot; the logic samples the decision of the access just ended at every corner; an undecided latch reads 0;
+the decaps recover within one cycle at ss_cold.
+
 Cases found by the project's runs
 ---------------------------------
 

@@ -306,7 +306,7 @@ def pack(drawing, start, gap, row, devices, side):
 # The bit-4 rows lie either side of the bit-3 row, so that their centroids coincide.
 ARRAY_ROWS = [[(4, 8)], [(3, 8)], [(4, 8)], [(2, 4), (1, 2), (0, 1)]]
 ARRAY_PITCH = 1.8
-UNIT_W, UNIT_L = 0.15, 0.34
+UNIT_W, UNIT_L = 0.19, 0.34
 # Metal2 line of each bit down to its trim track, and of the D line up, from the first group's left edge
 BIT_LINES = {4: 0.5, 3: 1.5, 2: 2.5, 1: 4.5, 0: 6.45}
 D_LINE = 5.4
