@@ -46,8 +46,9 @@ $(BUILD)/tb_ctrl.vvp: $(RTL) tests/rtl/tb_ctrl.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-# Unit tests of the measurements, the stimulus and the logic
-test: setup all test-rtl
+# Unit tests of the measurements, the stimulus, the logic and the layout rule measurement, and that
+# measurement on the drawn amplifier
+test: setup all test-rtl rules
 	$(VENV)/bin/python -m pytest -q tests
 
 # Main job: the whole read path at the typical corner (calibration, checkerboard write and read)

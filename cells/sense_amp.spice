@@ -31,10 +31,11 @@ XMHN VLN SEB CDN VDD sg13_lv_pmos w=2u l=0.13u
 * stage 2 latch
 * Near its trip point the latch sits at mid-rail, where at ss_cold both devices barely conduct. Long, weak
 * NMOS keep that point high enough for the PMOS to regenerate. Q and QB must stay short: every fF on them
-* widens the band of inputs that the latch leaves undecided at the end of an access (sa_hysteresis).
-XMPQ Q QB VLP VDD sg13_lv_pmos w=1.2u l=0.13u
+* widens the band of inputs that the latch leaves undecided at the end of an access (sa_hysteresis). The
+* PMOS are 0.2 um long, because the kit's length mismatch of a few nm weighs heavily on a 0.13 um device.
+XMPQ Q QB VLP VDD sg13_lv_pmos w=1.8u l=0.2u
 XMNQ Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMPQB QB Q VLN VDD sg13_lv_pmos w=1.2u l=0.13u
+XMPQB QB Q VLN VDD sg13_lv_pmos w=1.8u l=0.2u
 XMNQB QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * parallel pull paths

@@ -86,9 +86,9 @@ XMWLP WLEN WLX VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMWLN WLEN WLX VSS VSS sg13_lv_nmos w=2.5u l=0.13u
 
 * write window
-* Runs only in a write. Five long stages hold the word line for 1.34 ns at sf_cold (timing_phases), about
-* six times the cell's write time there (write: 0.23 ns), and end the write pulse 2.10 ns after the CLK
-* fall at ss_cold, 0.4 ns before CLK rises.
+* Runs only in a write. Three long stages hold the word line for several times the cell's write time at
+* sf_cold, and end the write pulse before CLK rises also at ss process, 1.08 V and 125 C, where long channels
+* are slowest (five stages ended it 0.16 ns after CLK rose there).
 XMW0A DW0 CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMW0B DW0 WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMW0C DW0 CLKB DW0M VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -97,12 +97,8 @@ XMW1P DW1 DW0 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMW1N DW1 DW0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMW2P DW2 DW1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 XMW2N DW2 DW1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMW3P DW3 DW2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMW3N DW3 DW2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMW4P DW4 DW3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMW4N DW4 DW3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMW5P DWL DW4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMW5N DWL DW4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMW3P DWL DW2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMW3N DWL DW2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * write pulse end
 * Four stages after the window, so the driver holds until the cell is closed. DWL also gates the last

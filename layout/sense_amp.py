@@ -537,16 +537,16 @@ def build():
     # rows and each drain pair joined by a Metal1 column. Each inverter's gate is strapped on Metal1 to the
     # column beside it. The D-gated pull-down stands under the latch, so that all of Q's drains lie on one
     # column, and Q and QB cross the axis on two short Metal2 lines.
-    Q_X = -1.15
-    CHAIN = [(-2.9, 0.8, 0.5, "QI", 1.18), (-3.92, 0.4, 0.8, "QN", 1.0)]  # x, NMOS and PMOS width, gate y
-    QD_X, RESET_X = -5.45, -7.0
+    Q_X = -1.22
+    CHAIN = [(-2.97, 0.8, 0.5, "QI", 1.18), (-3.99, 0.4, 0.8, "QN", 1.0)]  # x, NMOS and PMOS width, gate y
+    QD_X, RESET_X = -5.52, -7.0
     y_pull = c3.top + 1.8
     pull_level = y_pull + 0.25
     pull_row = Row(y_pull, False, None, c3)
     n_row = Row(pull_level + 0.3, True, None, None)
     p_row = Row(n_row.edge + 1.47, False, None, None, by_gate=True)
     q_line, latch_gate, qb_line = (n_row.edge + dy for dy in (0.65, 1.0, 1.35))
-    VL_LEVEL, CDP_LEVEL, VDD_LEVEL = (p_row.edge + 0.85 + PITCH * k for k in range(3))
+    VL_LEVEL, CDP_LEVEL, VDD_LEVEL = (p_row.edge + 1.15 + PITCH * k for k in range(3))
     QD_LEVEL = VDD_LEVEL + 0.5
     header_row = Row(VDD_LEVEL + 0.25, True, None, None)
     lower_exits = Channel(pull_level, [["VDD"]])
@@ -565,22 +565,25 @@ def build():
     channels += [lower_exits, upper_exits, c4, c5, *reset_gates.values()]
 
     for side in (1, -1):
-        # Pull-down row
-        d.device("nmos", 1.2, 0.26, 2, Q_X - 0.79, pull_row, ["VSS", "Q", "VSS"], "DP", side,
+        # Pull-down row. It stands 0.07 um right of Q's column, to keep its gate's Via2 clear of the input
+        # pair's D stub on the same track.
+        d.device("nmos", 1.2, 0.26, 2, Q_X - 0.72, pull_row, ["VSS", "Q", "VSS"], "DP", side,
                  levels=[pull_level, None, None])
         reset_row = Row(y_pull, False, None, reset_gates[side])
         d.device("pmos", 0.5, 0.13, 1, RESET_X, reset_row, ["VDD", "DP"], "SE", side, levels=[pull_level] * 2)
         d.tie("ntap1", RESET_X - 1.4, pull_row, "VDD", side, level=pull_level)
         d.rect(NWELL, RESET_X - 1.64, y_pull - 1.24, RESET_X + 1.12, y_pull + 0.31, side)
 
-        # Latch
+        # Latch. The PMOS fingers are joined above by a poly bar of minimum width, because all poly on the
+        # gates loads Q and QB.
         d.device("nmos", 0.3, 0.5, 1, Q_X - 0.15, n_row, ["Q", "VSS"], None, side, levels=[None, pull_level])
-        d.device("pmos", 1.2, 0.13, 2, Q_X - 0.66, p_row, ["VLP", "Q", "VLP"], None, side,
+        d.device("pmos", 1.8, 0.2, 2, Q_X - 0.73, p_row, ["VLP", "Q", "VLP"], None, side,
                  levels=[VL_LEVEL, None, VL_LEVEL])
         d.rect(METAL1, Q_X - 0.105, y_pull - 0.1, Q_X + 0.105, p_row.edge + 0.1, side)
-        d.rect(POLY, Q_X - 0.32, p_row.edge + 0.7, Q_X + 0.32, p_row.edge + 1.0, side)
-        d.rect(POLY, Q_X + 0.19, n_row.edge + 0.4, Q_X + 0.32, p_row.edge - 0.1, side)
-        d.head(-0.25, latch_gate, Q_X + 0.19, side)
+        d.rect(METAL1, Q_X - 0.105, y_pull - 0.3, Q_X + 0.15, y_pull + 0.1, side)
+        d.rect(POLY, Q_X - 0.39, p_row.edge + 0.97, Q_X + 0.39, p_row.edge + 1.1, side)
+        d.rect(POLY, Q_X + 0.26, n_row.edge + 0.4, Q_X + 0.39, p_row.edge - 0.1, side)
+        d.head(-0.25, latch_gate, Q_X + 0.26, side)
         d.rect(METAL1, -0.355, latch_gate - 0.15, -0.145, latch_gate + 0.15, side)
 
         # Output chain
@@ -608,8 +611,8 @@ def build():
 
         # Lower gap. The pull-down's inner source joins the latch NMOS source on a Metal1 bar, because their
         # strips are too close for two vias.
-        d.riser(Q_X + 0.64, y_pull, pull_level + 0.105 - END, side, via=False)
-        d.rect(METAL1, Q_X + 0.535, pull_level - END, Q_X + 0.985, pull_level + 0.105, side)
+        d.riser(Q_X + 0.71, y_pull, pull_level + 0.105 - END, side, via=False)
+        d.rect(METAL1, Q_X + 0.605, pull_level - END, Q_X + 0.985, pull_level + 0.105, side)
         d.level(pull_level, QD_X + 0.15, Q_X + 0.88, side)
         d.feed("VSS", -pair_half + 0.78, pull_level, c3, side)
         d.rect(METAL2, RESET_X + 0.66 - END, pull_level - 0.1, RESET_X + 1.17, pull_level + 0.1, side)
@@ -618,17 +621,20 @@ def build():
         d.via(VIA2, RESET_X - 1.35, pull_level, side)
         lower_exits.pin("VDD", (RESET_X - 1.35) * side)
 
-        # Upper gap, and the header over the latch PMOS, whose VLP strips run straight down into its sources
+        # Upper gap, and the header over the latch PMOS. The header's strips stand 0.07 um inside the latch's,
+        # and each pair of VLP risers overlaps on Metal1 and shares the latch's Via1.
         d.riser(QD_X + 0.66, p_row.edge + 0.5, QD_LEVEL, side)
         d.feed("QD", QD_X + 0.66, QD_LEVEL, c4, side, cap=END)
-        d.level(VL_LEVEL, Q_X - 0.51, Q_X + 0.51, side)
+        d.level(VL_LEVEL, Q_X - 0.58, Q_X + 0.58, side)
         d.level(CDP_LEVEL, RESET_X - 0.5, Q_X, side)
         d.via(VIA2, RESET_X - 0.5, CDP_LEVEL, side)
         upper_exits.pin(mirrored("CDP", side), (RESET_X - 0.5) * side)
         d.level(VDD_LEVEL, RESET_X + 0.5, CHAIN[0][0] + 0.66, side)
         d.feed("VDD", -3.3, VDD_LEVEL, c4, side)
         d.device("pmos", 2.0, 0.13, 2, Q_X - 0.66, header_row, ["VLP", "CDP", "VLP"], "SEB", side,
-                 levels=[VL_LEVEL, CDP_LEVEL, VL_LEVEL])
+                 levels=[None, CDP_LEVEL, None])
+        for x in (Q_X - 0.51, Q_X + 0.51):
+            d.riser(x, header_row.edge, VL_LEVEL, side, via=False)
 
     # Q and QB cross the axis, each from its drain column to the other side's latch gate
     d.via(VIA1, Q_X, q_line)
@@ -642,9 +648,9 @@ def build():
 
     # Wells of the PMOS rows, tied at the ends of the latch row. The wide part stays away from the ties, so
     # that the buried layer which the DRC deck generates in it never meets the ties' own.
-    d.rect(NWELL, RESET_X - 0.24, p_row.edge - 0.31, -RESET_X + 0.24, p_row.edge + 1.11)
-    d.rect(NWELL, -2.12, p_row.edge + 1.11, 2.12, header_row.edge)
-    d.rect(NWELL, -2.12, header_row.edge - 0.31, 2.12, header_row.edge + 1.31)
+    d.rect(NWELL, RESET_X - 0.24, p_row.edge - 0.31, -RESET_X + 0.24, p_row.edge + 1.41)
+    d.rect(NWELL, -2.19, p_row.edge + 1.41, 2.19, header_row.edge)
+    d.rect(NWELL, -2.19, header_row.edge - 0.31, 2.19, header_row.edge + 1.31)
 
     for side in (1, -1):
         # Output row: the driver over QD's riser and the keeper on the left, QBD's dummy loads where the driver
@@ -652,13 +658,13 @@ def build():
         nets = (["VDD", "DOUT", "VDD"], ["XON", "DOUT", "XON"]) if side > 0 else (["VDD"] * 3, ["VSS"] * 3)
         d.device("pmos", 2.0, 0.13, 2, QD_X, out_row, nets[0], "QD", side)
         d.device("nmos", 1.6, 0.13, 2, -3.51, out_row, nets[1], "QD", side)
-        d.rect(NWELL, -5.76, p_row.edge + 1.11, -3.82, out_row.edge + 0.31, side)
+        d.rect(NWELL, -5.83, p_row.edge + 1.41, -3.82, out_row.edge + 0.31, side)
         d.device("pmos", 0.5, 0.13, 1, -15.07, out_row, ["CDP", "VDD"], "SE", side)
         d.tie("ptap1", -11.15, out_row, "VSS", side)
         d.tie("ntap1", -16.47, out_row, "VDD", side)
         d.rect(NWELL, -16.71, out_row.edge - 1.24, -11.53, out_row.edge + 0.31, side)
         d.rect(PSD, -15.25, out_row.edge - 0.8, -11.66, out_row.edge + 0.3, side)
-    for kind, w, ng, x, nets, gate in [("nmos", 1.6, 2, -7.4, ["VSS", "XON", "VSS"], "SE"),
+    for kind, w, ng, x, nets, gate in [("nmos", 1.6, 2, -7.47, ["VSS", "XON", "VSS"], "SE"),
                                        ("nmos", 0.15, 1, -8.7, ["DOUT", "VSS"], "QLB"),
                                        ("nmos", 0.15, 1, -9.97, ["QLB", "VSS"], "DOUT"),
                                        ("pmos", 0.3, 1, -12.65, ["QLB", "VDD"], "DOUT"),
