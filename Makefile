@@ -60,7 +60,7 @@ plots: setup all
 	$(VENV)/bin/python -m pip install -q matplotlib
 	signoff sim signoff/tuplatch.toml checkerboard --corner tt -j 1 --out build/plots
 	PYTHONPATH=. $(VENV)/bin/python doc/plots/plot_read.py build/plots/spec/checkerboard/tt/checkerboard.dat \
-	  doc/read_tt.png "checkerboard at tt, schematic: the last write and the first three reads"
+	  doc/read_tt.png "checkerboard at tt, extracted amplifier: the last write and the first three reads"
 
 # Sense amplifier layout
 layout: build/layout/sense_amp.gds

@@ -284,7 +284,16 @@ while t lt 3
       end
     end
 
-    * measured case: DOUT must switch to the data within the cycle
+    * measured case: DOUT must switch to the data within the cycle. A decision close to the trip point can
+    * resolve so late that DOUT changes after the cycle's end, while the keeper takes over; a case that finds
+    * DOUT already at its data when SE rises is repeated in a later cycle.
+    if action eq 1
+      let data = case_data[pick]
+      if (dout_at_se gt half) eq data
+        echo "trim $&code data $&data: DOUT already held the data at SE, so the case is repeated"
+        let action = 3
+      end
+    end
     if action eq 1
       let data = case_data[pick]
       let switched = ((dout_at_se gt half) ne data) and (decision eq data)

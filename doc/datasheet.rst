@@ -1,13 +1,13 @@
 tuplatch datasheet
 ==================
 
-tuplatch is a 64-bit SRAM read path on IHP SG13G2 (sg13_lv devices, 1.2 V nominal). A 16 by 4 array of 6T
-cells is read one bit a cycle through a 4:1 transmission-gate column mux into a decap-assisted latch sense
-amplifier. A 6-bit sign-magnitude capacitive trim cancels the amplifier's offset, and the control logic sets it
-by a successive-approximation search after every reset.
+tuplatch is a 64-bit SRAM read path on IHP SG13G2 (sg13_lv devices, 1.2 V nominal, 1.08 to 1.32 V, -40 to
+125 C). A 16 by 4 array of 6T cells is read one bit a cycle through a 4:1 transmission-gate column mux into a
+decap-assisted latch sense amplifier. A 6-bit sign-magnitude capacitive trim cancels the amplifier's offset,
+and the control logic sets it by a successive-approximation search after every reset.
 
-This issue of the datasheet describes the first cut. Every figure comes from transistor-level schematic runs
-with the kit's junctions and estimated wire loads, because no block is drawn yet.
+The sense amplifier is drawn (layout/sense_amp.py) and every row that includes it simulates its extracted
+netlist. The other blocks are schematics with the kit's junctions and estimated wire loads.
 
 Pins
 ----
@@ -39,7 +39,8 @@ Pins
      - Read data, registered on the rising edge after the read.
    * - DOUT
      - out
-     - The sense amplifier's decision, valid from the access phase through the next precharge (10 fF load).
+     - The sense amplifier's decision (10 fF load). Pulled low as SE rises and high once the latch decides 1,
+       then held from the end of the access through the next precharge.
    * - VDD, VDDSA, VSS
      - supply
      - Array and timing supply, sense amplifier supply, ground.
@@ -52,10 +53,18 @@ Operation
 
 Every request is registered on the rising edge of CLK. While CLK is high the bitlines are precharged and
 equalized, and the sense amplifier is in reset with its decaps charging. The CLK fall ends the precharge and
-starts a word-line pulse and a fixed delay chain to sense enable (SE). When SE rises, the decaps are dumped onto
-the latch, and the input pair on BLM and BLBM tips it. The decision is held on DOUT by an SR latch through the
-next precharge, and the logic registers it into Q on the next rising edge. A write fires the write driver for
-a self-timed pulse that ends after the word line.
+opens the addressed word line, and a fixed chain raises sense enable (SE) about 120 mV into the split at the
+slowest corner. In a read the word line closes one or two gates after SE, so the bitlines stop near the split
+that SE saw. When SE rises the decap charge switches open, SEB then connects the decaps to the latch, and the
+input pair on BLM and BLBM tips it. The logic registers DOUT into Q on the next rising edge. A write holds the
+word line open for a self-timed window and drives BLM and BLBM through the write driver until after the word
+line closes.
+
+DOUT is pulled low as SE rises, so a 0 is on DOUT one gate after SE, and it rises when the latch decides 1. A
+latch that has not decided by the end of the access therefore reads 0, whatever the previous decision was, so
+the amplifier has no hysteresis and the calibration cancels that small shift with the rest of the offset. For
+an input within a fraction of a millivolt of the trip point at ss_cold the latch can resolve so late that DOUT
+changes in the first 0.2 ns of the precharge, after the logic has sampled it.
 
 After reset release the logic raises CAL for seven cycles. CAL holds the equalizer on and the word lines off,
 so the amplifier sees column 0's bitlines shorted at the read's common mode. The first decision sets the
@@ -63,18 +72,55 @@ trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises
 
 .. figure:: read_tt.png
 
-   The last write of the checkerboard and the first three reads, at tt on the schematic (``make plots``: a
-   ``checkerboard`` run at tt, 25 December 2026, plotted by doc/plots/plot_read.py). SE rises 0.87 ns after
-   the CLK fall; DOUT shows each decision, also the write's, through the next precharge. The word line stays
-   open for 1.6 ns, so the read bitline falls almost to 0 V and the split at SE is far above 80 mV. A
-   shorter word-line pulse would cut the bitline swing; it is open, and its saving is not measured.
+   The last write of the checkerboard and the first three reads, at tt with the extracted amplifier
+   (``make plots``: a ``checkerboard`` run at tt, 26 December 2026, plotted by doc/plots/plot_read.py).
+
+Sense amplifier
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Part
+     - Size (um)
+     - Why
+   * - input pair
+     - 6/0.25, two fingers each
+     - 1.5 um2 a side, near weak inversion, so the trim step follows kT/q more than the overdrive
+   * - tail
+     - 1/0.13
+     - sets how fast the D nodes fall
+   * - D-gated pull-downs
+     - 1.2/0.26
+     - their mismatch reaches the input divided only by stage 1's gain
+   * - latch PMOS, NMOS
+     - 1.8/0.2, 0.3/0.5
+     - long, weak NMOS keep the latch regenerative at mid-rail at ss_cold
+   * - decaps
+     - cap_cmim 8 x 8
+     - about 100 fF each, the latch's decision charge
+   * - trim units
+     - 0.19/0.34, 31 a side
+     - 30 mV of reach at ss_cold with the inputs on the bitlines
+
+The layout places the input pair as a common centroid with dummies, the two trim arrays mirrored about the axis
+as rows of unit fingers with dummies, and the decaps symmetrically. Q and QB carry 2.0 and 1.9 fF of wiring,
+DP and DN 10.7 fF, and INP and INN agree within 0.01 fF in total and in every coupling to a switching net. The
+cell is 2449 um2. It passes the kit's DRC, LVS against cells/sense_amp.spice and the project's own measurement
+of LU.b and the wide-metal spacing rules (``make rules``).
+
+.. figure:: sense_amp_layout.png
+
+   The sense amplifier's layout (``make layout-png``).
 
 Performance
 -----------
 
-Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` that the last ``.ci/run`` of
-25 December 2026 made, on the schematic (no layout is extracted yet). Corners: tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
+Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
+26 December 2026, with the sense amplifier extracted from its layout and the other blocks on the schematic.
+Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot
+(1.32 V, 125 C).
 
 .. list-table::
    :header-rows: 1
@@ -96,60 +142,39 @@ Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` th
      - 0
    * - smallest split at BLM/BLBM when SE rises, mV (``checkerboard``)
      - >= 80
-     - 831.3
-     - 482.3
-     - 1070.4
-     - 537.9
-     - 1080.4
+     - 139.8
+     - 124.1
+     - 149.3
+     - 116.3
+     - 157.2
+   * - SE to DOUT, 80 mV, 10 fF, worst of TRIM 0, +31 and -31, ns (``sense_delay``)
+     - <= 1.0
+     - 0.385
+     - 0.557
+     - 0.321
+     - 0.452
+     - 0.373
    * - residual offset after trim, worst of 16 samples, mV (``residual_offset``)
      - <= 5
-     - 2.16
-     - 2.69
-     - 3.88
-     - 1.16
-     - 3.51
-   * - trim range at TRIM +31 and -31, mV (``trim_range``)
+     - 1.95
+     - 1.97
+     - 4.13
+     - 1.41
+     - 3.98
+   * - trim range at TRIM +31 and -31, stiff inputs, mV (``trim_range``)
      - >= 30
-     - 57.4
-     - 35.4
-     - 94.4
-     - 36.6
-     - 91.1
-   * - trim step, mV (``trim_range``)
-     -
-     - 1.85
-     - 1.14
-     - 3.04
-     - 1.18
-     - 2.94
-   * - SE to DOUT, 80 mV, 10 fF, worst of six cases, ns (``sense_delay``)
-     - <= 1.0
-     - 0.569
-     - 0.745
-     - wrong decision
-     - 0.612
-     - wrong decision
-   * - SE to DOUT, same latch fed from the rail, ns (``sense_delay``)
-     -
-     - 0.531
-     - 0.708
-     - none
-     - 0.572
-     - none
-   * - decap voltage at SE over VDD (``sense_delay``)
-     -
-     - 0.980
-     - 0.982
-     - 0.974
-     - 0.980
-     - 0.978
-   * - amplifier supply current in the last 0.55 ns before SE, uA (``sense_delay``)
-     -
-     - 0.51
-     - 1.40
-     - 0.44
-     - 0.40
-     - 0.82
+     - 63.8
+     - 42.0
+     - 96.8
+     - 44.5
+     - 92.1
+   * - trim reach with the inputs on the bitlines, mV (``sense_delay``)
+     - >= 30
+     - 48.3
+     - 34.0
+     - 70.1
+     - 37.2
+     - 64.6
    * - calibration cycles, reset release to READY (``calibration``)
      - <= 64
      - 7
@@ -157,59 +182,215 @@ Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` th
      -
      -
      -
-   * - read energy per cycle, fJ; amplifier's share 66.5 fJ (``read_energy``)
+   * - read energy per cycle, fJ; amplifier's share 188.3 fJ (``read_energy``)
      - <= 600
-     - 591.7
+     - 583.2
      -
      -
      -
      -
 
-At ff_hot and fs_hot the full trim code reaches 94.4 and 91.1 mV, more than the 80 mV split. ``sense_delay``
-applies TRIM +31 and -31 to an amplifier with no offset, so with the data against the trim the amplifier
-decides the wrong way and the run prints no delay; the four other cases there decide in 0.400 to 0.410 ns
-(ff_hot) and 0.453 to 0.467 ns (fs_hot). The row stands in the pending list. In use the code reaches the end
-of its range only against an offset of the same size. The split at the amplifier's inputs in ``sense_delay`` is
-80.2 to 83.9 mV at SE.
+In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
+calibrated part reaches those codes only against an offset of its own; it lands between 79.4 and 80.3 mV past
+its reference. The worst case is a 1, which DOUT shows once the latch has decided. A 0 is on DOUT 0.06 to
+0.14 ns after SE, when SE pulls it low. The same 80 mV from zero at TRIM +31 and -31, which no row reads, is
+decided correctly at every corner (at most 0.58 ns), because the trim's reach with the inputs on the bitlines
+stays under 80 mV.
 
-The residual offset is met at every corner. Its stretch goal of 3 mV is missed at ff_hot and fs_hot (3 of the 80
-samples above 3 mV, the worst 3.88 mV at ff_hot), where one trim step is about 3 mV. At tt the 16 samples'
-codes lie between -9 and +9. After the calibration at tt the bench's own input bisection finds 0.096 mV
-(``calibration``).
+The trim's reach depends on how its inputs are driven. ``trim_range`` drives them from sources through
+1 kOhm; on the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and
+with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
+row above. The residual offset's stretch goal of 3 mV is missed at ff_hot and fs_hot (4.13 and 3.98 mV), where
+one trim step is 2.1 to 2.3 mV with the inputs on the bitlines. The 80 samples' codes lie between -4 and +6.
+
+Rows of the project's own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure (bench)
+     - Limit
+     - Worst, where
+   * - untrimmed offset sigma over 16 samples, mV (``sa_offset``)
+     - <= 9 at tt
+     - 7.97 at tt; 6.60 at ss_cold and 6.72 at sf_cold (printed)
+   * - split at SE for the weakest of 16 cells, mV (``cell_split``)
+     - >= 80
+     - 99.6 at sf_cold
+   * - split at SE for a nominal cell, mV (``cell_split``)
+     - <= 250
+     - 165.2 at fs_hot
+   * - trip point after a 1 against after a 0, mV (``sa_hysteresis``)
+     - <= 0.5
+     - 0.16 at ff_hot
+   * - input-referred noise, an estimate from .noise, uV (``sa_noise``)
+     - <= 1000
+     - 344 at ff_hot
+   * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
+     - <= 2.5
+     - 2.22
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
+estimate from ``.noise``. It repeats the amplifier's first stage with its sizes, biases it as early in a
+decision, and integrates its input-referred density (5 to 7 nV per root Hz) over the bandwidth of a 0.2 ns
+integration. A sigma of at most 0.34 mV is small beside the 5 mV residual budget.
+
+The untrimmed sigma over 16 samples moves by about a fifth from one set of draws to another, because each change
+of the extracted netlist draws the devices in another order. Three layouts of 25 and 26 December 2026 that
+differed only in wiring and in the trim units' width gave 5.6, 8.1 and 9.0 mV. The latch PMOS then went from
+1.2/0.13 to 1.8/0.2 um, which took its share from about 4.4 to 3.0 mV, and the row reads 8.0 mV.
+
+Decaps against the rail
+-----------------------
+
+``make railfed`` runs the same amplifier with its latch fed from the rail (decap charge switches held on) on the
+``sense_delay`` procedure at tt on the schematic: 0.353 ns from SE to DOUT, against 0.357 ns for the product
+amplifier on the schematic (``signoff sim ... sense_delay --corner tt --schematic``, 26 December 2026) and
+0.385 ns extracted. The decaps keep the decision's charge off the supply, which is their purpose; they do not
+make the latch faster.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges that the
+five corners leave out (26 December 2026, outside CI; the amplifier extracted as drawn before its latch PMOS
+went from 1.2/0.13 to 1.8/0.2 um, the timing block before its write window was shortened). Every block worked
+at every crossing. One case missed a block requirement and was mended: at ss process, 1.08 V and 125 C the write
+pulse ended 2.66 ns after the CLK fall, after CLK rose. The write window is now three long stages instead of
+five, and the case is the row ``write_end_slow_hot`` (2.22 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - read current, uA
+     - read SNM, mV
+     - write time, ns
+     - precharge, ns
+     - trim range, mV
+     - dead band, mV
+   * - ss, 1.32 V, -40 C
+     - 84.6
+     - 288
+     - 0.106
+     - 0.43
+     - 59.5
+     - 0
+   * - ss, 1.08 V, 125 C
+     - 39.0
+     - 211
+     - 0.225
+     - 0.66
+     - 56.5
+     - 0.04
+   * - ff, 1.08 V, 125 C
+     - 60.4
+     - 173
+     - 0.128
+     - 0.43
+     - 71.5
+     - 0.04
+   * - ff, 1.32 V, -40 C
+     - 122.3
+     - 251
+     - 0.062
+     - 0.31
+     - 74.8
+     - 0
+   * - tt, res and cap wcs
+     - 73.8
+     - 237
+     - 0.114
+     - 0.45
+     - 63.3
+     - 0
+   * - tt, res and cap bcs
+     - 73.8
+     - 237
+     - 0.114
+     - 0.45
+     - 63.8
+     - 0
+   * - ss, -40 C, cap bcs
+     - 40.2
+     - 248
+     - 0.235
+     - 0.60
+     - 42.2
+     - 0.04
+   * - ff, 125 C, cap wcs
+     - 101.9
+     - 184
+     - 0.076
+     - 0.36
+     - 93.5
+     - 0.08
+
+Read current, read SNM, write time and precharge come from ``cell_read``, ``cell_snm``, ``write`` and
+``precharge`` (restore of BLM after a written 0). No read flipped a cell (``cell_disturb``), and the word line
+rose in at most 66 ps (``wl``).
+
+Cell margins at their worst corners, from the same benches in the sign-off's corners: the read SNM is 181 mV at
+fs_hot, and a write at sf_cold flips the cell in 0.22 ns of the 1.0 ns write word line (``timing_phases``),
+78% of the pulse to spare.
 
 Run times
 ---------
 
-Each bench's run time at tt, run alone with one ngspice thread (``signoff sim signoff/tuplatch.toml BENCH
---corner tt -j 1``, 25 December 2026, on the schematic):
+Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
+26 December 2026 (each run's wall time with one ngspice thread, eight runs at a time on eight cores):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 24 10 16 50
 
    * - Bench
-     - Run time at tt
+     - Runs
+     - Time, s
      - What it simulates
-   * - ``checkerboard``
-     - 852 s
-     - reset, calibration, 64 writes and 64 reads of the whole read path
-   * - ``calibration``
-     - 133 s
-     - column and amplifier with the logic, reset to READY
    * - ``residual_offset``
-     - 133 s a sample
-     - one search, then the input bisected to 0.1 mV (16 samples a corner)
+     - 80
+     - 3597
+     - one search after reset, then the input bisected from READY (16 samples a corner)
+   * - ``checkerboard``
+     - 5
+     - 1510
+     - reset, calibration, 64 writes and 64 reads of the whole read path
+   * - ``sa_offset``
+     - 48
+     - 600
+     - the amplifier's untrimmed offset, 16 samples at three corners
+   * - ``cell_split``
+     - 37
+     - 329
+     - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
-     - 186 s
-     - six decisions of the product amplifier and six of the rail-fed variant
-   * - ``read_energy``
-     - 146 s
-     - calibration, then 8 reads of mixed data
+     - 5
+     - 297
+     - trip points at TRIM +31 and -31, then ten decisions
    * - ``trim_range``
-     - 55 s
+     - 5
+     - 276
      - input bisected at TRIM +31, 0 and -31
-
-The whole ``signoff run signoff/tuplatch.toml`` (every row bench at its corners and samples, 8 cores) took
-2093 s in a run of 25 December 2026, and 3961 s inside the last ``.ci/run`` of that day in a clean clone, whose
-whole run took 3974 s. The longest single run is the checkerboard at fs_hot: 1542 s on one ngspice thread
-(``signoff sim ... --corner fs_hot -j 1``, beside one other single-thread run).
+   * - ``sa_hysteresis``
+     - 5
+     - 141
+     - trip point after a 1 and after a 0
+   * - ``read_energy``
+     - 1
+     - 73
+     - calibration, then 8 reads of mixed data
+   * - ``calibration``
+     - 1
+     - 44
+     - column and amplifier with the logic, reset to READY
+   * - ``timing_phases``, ``sa_noise``
+     - 6
+     - 13
+     - the write window at slow and hot, the noise estimate
+   * - sum
+     - 193
+     - 6880
+     -

@@ -46,7 +46,9 @@ Word line late at ss_cold
 The word line rises 0.27 ns after the CLK fall at tt but 0.43 ns at ss_cold (``timing_phases``), against the
 0.35 ns that the timing plan allows. The chain's long-channel stages and the NAND3 that gates WLEN are the
 cause. SE is set from the CLK fall on its own chain, so a late word line costs split at SE, which the
-checkerboard's ``split_min_mv`` shows at each corner. This is not fixed in the first cut.
+checkerboard's ``split_min_mv`` shows at each corner. The timing block now gates the word line with a NAND2
+of the clock and a window signal, driven from a wider clock inverter, and the word line rises 0.343 ns after the
+CLK fall at ss_cold (``timing_phases``).
 
 Common-mode kickback on the bitlines
 ------------------------------------
@@ -54,15 +56,18 @@ Common-mode kickback on the bitlines
 When SE rises, the input pair's sources fall with the tail and couple through the gate capacitance onto the
 floating bitlines. Both inputs drop by about 200 mV within 0.7 ns of SE at tt (``sense_delay``). The drop is
 common to both sides and comes after the decision has started, so reads stay correct, but it costs precharge
-energy and leaves less margin for mismatch in the coupling. No fix is in the first cut.
+energy, and it lowers the input pair's overdrive during the decision, which shrinks the trim's reach on the
+bitlines (see below). The read's word line now closes right after SE, so the kick no longer adds to a large
+bitline swing.
 
 Decaps slower than the rail
 ---------------------------
 
-At SE the decaps hold 0.98 VDD at tt, and the decap-fed latch decides 0.57 ns after SE in the worst case
-against 0.53 ns for the same latch fed from the rail (``sense_delay``). The decaps keep the decision's charge
-off the supply, which is their purpose, but they do not make the latch faster. The decap voltage at SE and both
-delays are printed at every corner.
+In the first cut the decaps held 0.98 VDD at SE at tt, and the decap-fed latch decided 0.57 ns after SE in the
+worst case against 0.53 ns for the same latch fed from the rail (``sense_delay``). The decaps keep the decision's
+charge off the supply, which is their purpose, but they do not make the latch faster. The comparison now runs
+outside CI (``make railfed``): 0.353 ns fed from the rail against 0.357 ns for the product, both on the
+schematic at tt, and ``sense_delay`` prints the decap voltage at SE at every corner.
 
 ngspice control-language traps
 ------------------------------
@@ -96,14 +101,13 @@ Trim reach beyond the split at the hot corners
 ----------------------------------------------
 
 The trim unit was sized at the weakest corner (``trim_range`` gives 35.5 mV at ss_cold and 36.7 mV at sf_cold),
-and the trim's effect scales with the input pair's overdrive, so at ff_hot and fs_hot the full code reaches
-94.4 mV and 91.1 mV (``trim_range``, whole run). That is more than the 80 mV split. ``sense_delay`` applies
-TRIM +31 and -31 to a null-offset amplifier, so with the data against the trim the effective input changes sign
-and the amplifier decides the wrong way; the bench then prints no delay. In use the code only reaches the end of
-its range against an offset of the same size, but the bench holds the specification's cases. The fix is a
-trim whose reach varies less across corners (for example a unit whose capacitance switches with a fixed
-fraction of the D-node charge, not with the pair's overdrive); it is open, and the row stands in the pending
-list at those corners.
+and the trim's effect scales with the input pair's overdrive, so at ff_hot and fs_hot the full code reached
+94.4 mV and 91.1 mV (``trim_range``, whole run). That is more than the 80 mV split. ``sense_delay`` applied
+TRIM +31 and -31 to a null-offset amplifier, so with the data against the trim the effective input changed sign
+and the amplifier decided the wrong way; the bench then printed no delay. In use the code only reaches the end of
+its range against an offset of the same size. The bench now bisects the trip point of TRIM +31 and -31 and
+applies the 80 mV from there, and still prints the cases from zero under a name of their own. With the inputs on
+the bitlines the trim's full reach is now 34 to 70 mV over the corners, so those cases also decide correctly.
 
 Stage 2 set the untrimmed offset
 --------------------------------
@@ -113,12 +117,14 @@ against the 8 mV that the pair was sized for. With mismatch drawn on chosen devi
 testbench, 16 samples at tt), the D-gated pull-downs gave 6.6 mV on their own and the pair 4.9 mV. Those
 pull-downs were 0.6/0.13 um, about 14 mV of threshold sigma each, and reach the input divided by stage 1's
 gain at the moment they release, which is only two to three. They are now 1.2/0.26 um (3.5 mV alone), and the
-pair is 6/0.25 um in two fingers, 1.5 um2 a side. ``sa_offset`` now gives 5.8 mV at tt (16 samples).
+pair is 6/0.25 um in two fingers, 1.5 um2 a side.
 
 Note that a sigma taken from 16 samples moves by about 20% from one set of draws to another. Nearly the same
 circuit gave 7.9 mV with the pair as one finger and 5.8 mV as two, because the kit's model takes another path
-for an even finger count and so draws every device in a different order. We sized for about 6 mV, which keeps
-the 9 mV row of the project's own clear of that spread.
+for an even finger count and so draws every device in a different order, and three drawn versions that differed
+only in wiring and trim units gave 5.6, 8.1 and 9.0 mV on the extracted netlist, the last above the 9 mV row of
+the project's own. The latch PMOS, at 1.2/0.13 um the largest share left (4.4 mV alone in the scratch
+testbench), became 1.8/0.2 um (3.0 mV), and ``sa_offset`` gives 8.0 mV at tt on the extracted amplifier.
 
 Output path of four gates
 -------------------------
@@ -170,3 +176,63 @@ budget, and 122 fJ of it in the word-line enable: WLEN reaches sixteen NAND inpu
 sized for speed. The WLEN driver, its NAND and the clock inverter were made smaller, and the word-line drivers'
 WLEN devices too, as far as the 0.35 ns from the CLK fall to the word line at ss_cold allows (0.343 ns in
 ``timing_phases``). The timing block fell to 300 fJ.
+
+Inputs drawn unlike each other
+------------------------------
+
+The first drawn amplifier coupled SE onto INN with 0.53 fF and onto INP with almost none, and INP had 2 fF more
+to ground. SE's edge therefore kicked one input at the start of every decision, by about 6 mV at tt, and how
+much of that kick the amplifier felt depended on what drove its inputs: the equalized bitlines of the
+calibration bled it off, a read's did not. The residual offset after trim came to 6.2 mV at ff_hot
+(``residual_offset``, extracted). The inputs now run on a channel of their own between VSS shields, drawn alike
+to within 0.01 fF in total and in every coupling to a switching net, and the tail takes SE from above. The
+benches also take the input as SE starts to rise (10% of VDD), before its edge, and the worst residual fell to
+4.1 mV at ff_hot.
+
+Trim reach on the bitlines
+--------------------------
+
+``trim_range`` drives the amplifier's inputs from sources through 1 kOhm and gave 37 mV at ss_cold with trim
+units of 0.15/0.34 um. With the inputs on the bitlines behind the mux, the trip points at TRIM +31 and -31 lay
+only 28.4 and 27.3 mV from zero at ss_cold (``sense_delay``): the decision's common-mode kick pulls the floating
+inputs down by about 200 mV, the pair's overdrive falls, and the trim step with it. The units are now
+0.19/0.34 um, which gives 34.0 mV at ss_cold on the bitlines and 42.0 mV in ``trim_range``, and the reach on
+the bitlines is a row of the project's own (``trim_reach_column``).
+
+Latch header opened before the decap switches closed
+----------------------------------------------------
+
+SEB, generated ahead of SE, opened the latch headers one gate before SE closed the decap charge switches, so for
+that gate the rail fed the latch through both while the D-gated pull-downs still held Q and QB low. The decaps
+were down to 0.944 VDD at SE at ff_hot and the read cost about 13 fJ more. A first fix made SEB fall a gate after
+SE rose and rise a gate before it fell, with two NAND gates and two inverters, but those cost 60 fJ a read in
+the timing block, more than they saved, and read energy rose to 620 fJ with the extracted amplifier. SEB is now
+simply SE inverted once more: the headers open a gate after the switches close, and as SE falls the D nodes take
+longer than a gate to pull Q and QB down again, so no current flows then either. Read energy is 583 fJ and the
+decaps hold VDD at SE (``sense_delay``).
+
+Late decisions seen after the cycle
+-----------------------------------
+
+An input within a fraction of a millivolt of the trip point can leave the latch deciding so late that DOUT still
+moves in the first 0.2 ns after CLK rises, while SE falls and before the keeper settles. ``sense_delay`` took
+such a change for a failed decision of the next case, because DOUT already held that case's data when SE rose,
+and printed no delay at ss_cold. The bench now repeats a case that starts from the wrong DOUT. The logic samples
+DOUT on the rising edge, before such a change, so a read is not affected.
+
+Sense enable early after the amplifier's inputs grew
+----------------------------------------------------
+
+The inputs' shields added about 1.7 fF to each input, and SEB no longer loads the SE chain's last gate, so SE
+came about 25 ps earlier while the split grew more slowly. The nominal split at sf_cold fell to 84 mV
+(``cell_split``). The chain's MOS capacitor, which sets the delay of its slow stage, went from 0.18 to 0.5 um
+wide, for 121 mV nominal at sf_cold and 99.6 mV for the weakest of 16 samples.
+
+Write pulse past the clock edge at slow and hot
+-----------------------------------------------
+
+``make crossings`` ran the timing block at ss process, 1.08 V and 125 C, a crossing that the five corners leave
+out. Its five long-channel stages are slowest there, and the write pulse ended 2.66 ns after the CLK fall,
+after CLK rose. The write window is now three stages, which still holds the word line for 1.0 ns at sf_cold,
+more than four times the write time, and the pulse ends at 2.22 ns there. The case is the row
+``write_end_slow_hot``.

@@ -137,13 +137,15 @@ Review of the first cut
    * - R4.3
      - costs trim range and delay once extracted
      - D, Q and QB carried no wire estimate, and the trim acts through its share of the D nodes.
-     - Estimates (5 fF on D, 1 fF on Q) sized the schematic; the trim unit grew to 0.15/0.34 um; the drawn
-       amplifier replaced them (10.7 fF on D, 1.9 fF on Q, extracted).
-     - ``trim_range`` at ss_cold and sf_cold on the extracted amplifier; ``sense_delay``.
+     - Estimates (5 fF on D, 1 fF on Q) sized the schematic; the drawn amplifier replaced them (10.7 fF on D,
+       2.0 fF on Q, extracted). The trim unit grew to 0.19/0.34 um, for 30 mV of reach with the inputs on the
+       bitlines (R3.7).
+     - ``trim_range`` and the row ``trim_reach_column`` (``sense_delay``) at every corner on the extracted
+       amplifier.
    * - R4.4
      - misses the specification's sizing
      - Untrimmed sigma 11.45 mV at tt, about 10 mV of it from stage 2.
-     - D-gated pull-downs four times the area, pair 1.5 um2 a side in two fingers.
+     - D-gated pull-downs four times the area, pair 1.5 um2 a side in two fingers, latch PMOS 1.8/0.2 um.
      - Rows ``sa_offset_sigma`` (16 samples at tt, sigma at most 9 mV) and ``sa_offset_sigma_slow``
        (printed at ss_cold and sf_cold).
    * - R4.5
@@ -231,9 +233,9 @@ Cases found by the project's runs
      - The trim step follows the input pair's overdrive, so a unit sized for 30 mV at ss_cold gives a full code
        of 94.4 mV at ff_hot and 91.1 mV at fs_hot. At TRIM +31 and -31 with the data against the trim, the 80 mV
        input is outweighed and the amplifier decides the wrong way.
-     - The pair now runs nearer weak inversion (83 mV at ff_hot, 37 mV at ss_cold, extracted), and the bench
-       takes TRIM +31 and -31 from their trip points (R4.5). The uncancelled cases stay printed, and still
-       fail at the hot corners.
+     - The bench takes TRIM +31 and -31 from their trip points (R4.5). With the inputs on the bitlines the full
+       code now reaches 34 to 70 mV over the corners, so the cases from zero, still printed, decide correctly
+       too.
      - ``trim_range`` and ``sense_delay`` at all five corners in the whole sign-off run.
    * - R3.2
      - breaks residual offset at ss_cold
@@ -265,3 +267,27 @@ Cases found by the project's runs
        (0.23 ns), and the bisection measured nothing but passed.
      - The injection follows PREB's rise in the same run.
      - ``residual_offset`` prints the split at the inputs at SE; ``calibration``.
+   * - R3.7
+     - breaks the trim range on the bitlines at ss_cold
+     - ``trim_range``, with stiff inputs, gave 37 mV at ss_cold, but with the inputs on the bitlines the
+       decision's common-mode kick lowers the pair's overdrive, and TRIM -31's trip point lay 27.3 mV from zero.
+     - Trim units 0.19/0.34 um: 34.0 mV on the bitlines, 42.0 mV with stiff inputs.
+     - Row ``trim_reach_column`` (``sense_delay``, at least 30 mV at every corner).
+   * - R3.8
+     - breaks read energy, extracted
+     - Making SEB fall after SE and rise before it with two NAND gates cost 60 fJ a read in the timing block:
+       620 fJ with the extracted amplifier.
+     - SEB is SE inverted once more, so the headers still open after the charge switches close.
+     - ``read_energy``; ``sense_delay`` (``decap_at_se_ratio``).
+   * - R3.9
+     - voids ``sense_delay`` at ss_cold
+     - A decision within a fraction of a millivolt of the trip point resolved so late that DOUT changed after
+       the cycle, and the bench took the next case, which found DOUT already at its data, for a failure.
+     - The bench repeats a case that starts from the wrong DOUT. The logic samples DOUT on the rising edge,
+       before such a change.
+     - ``sense_delay`` at every corner.
+   * - R3.10
+     - breaks the write at slow process, 1.08 V and 125 C
+     - The write pulse ended 2.66 ns after the CLK fall, after CLK rose (``make crossings``).
+     - Write window of three long stages instead of five: 2.22 ns.
+     - Row ``write_end_slow_hot`` (``timing_phases`` at ss_cold and 125 C).

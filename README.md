@@ -18,34 +18,37 @@ sets the trim after every reset, with the bitlines shorted at the read's common 
 ```
 
 The clock is 200 MHz from the bench. CLK high is the precharge phase, CLK low the access phase. Sense enable
-rises a fixed delay after the CLK fall, in every mode, and the decision is held on DOUT through the next
-precharge. The logic registers the requests on the rising edge and ignores them until READY.
+rises a fixed delay after the CLK fall, in every mode. DOUT is pulled low as SE rises and high once the latch
+decides 1, and holds the decision through the next precharge. The logic registers the requests on the rising edge and ignores them until READY.
 
 ## Results
 
-Figures from the whole `signoff run signoff/tuplatch.toml` that the last `.ci/run` of 25 December 2026 made
-(five corners; 16 fixed-seed mismatch samples for the residual offset), all on the schematic.
+Figures from the whole `signoff run signoff/tuplatch.toml` of the `.ci/run` of 26 December 2026 (five corners;
+16 fixed-seed mismatch samples for the residual offset), with the sense amplifier extracted from its layout and
+every other block on the schematic with the kit's junctions and estimated wire loads.
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
 | function at tt: reset, calibration, 64 writes and 64 reads | 0 errors | 0 errors | tt | met |
 | checkerboard at every corner | 0 errors | 0 errors | all five | met |
-| bitline split at BLM/BLBM when SE rises | at least 80 mV | 482 mV | ss_cold | met |
-| residual offset after the start-up trim | at most 5 mV | 3.88 mV | ff_hot, worst of 16 | met on the schematic; the extracted amplifier is not drawn yet |
-| trim range (either sign) | at least 30 mV | 35.4 mV | ss_cold | met |
-| sense enable to data out, 80 mV, 10 fF | at most 1.0 ns | 0.745 ns where a value was printed | ss_cold | unmet: at ff_hot and fs_hot the trim's full code reaches past the 80 mV split, so TRIM +31 and -31 against the data read wrong (pending) |
+| bitline split at BLM/BLBM when SE rises | at least 80 mV | 116.3 mV | sf_cold | met |
+| residual offset after the start-up trim | at most 5 mV | 4.13 mV | ff_hot, worst of 16 | met, extracted amplifier |
+| residual offset, stretch | at most 3 mV | 4.13 mV | ff_hot | missed (stretch, gates nothing) |
+| trim range (either sign), stiff inputs | at least 30 mV | 42.0 mV | ss_cold | met, extracted amplifier |
+| sense enable to data out, 80 mV, 10 fF | at most 1.0 ns | 0.557 ns | ss_cold | met, extracted amplifier |
 | calibration cycles from reset release to READY | at most 64 | 7 | tt | met |
-| read energy per cycle | at most 600 fJ | 591.7 fJ (amplifier 66.5 fJ) | tt | met |
+| read energy per cycle | at most 600 fJ | 583.2 fJ (amplifier 188.3 fJ) | tt | met |
 | model agreement, the logic's benches and flow | | not built | | pending |
 
-Every figure above comes from a transistor-level schematic run with the kit's junctions and estimated wire loads
-(the sense amplifier is not drawn yet). The datasheet (doc/datasheet.rst) gives the per-corner tables and run
-times.
+The sense amplifier alone (`signoff run signoff/sense_amp.toml`) passes the kit's DRC, LVS and extraction, and
+SE to DOUT at 80 mV on its extracted netlist. The datasheet (doc/datasheet.rst) gives the per-corner tables, the
+rows of the project's own, the crossings of the specification's ranges and the run times.
 
 ## Getting started
 
-The project needs the tools of the `chip` machine image on PATH: ngspice 45, Icarus Verilog, Yosys, the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is a tool that the
+The project needs the tools of the `chip` machine image on PATH: ngspice 45, Icarus Verilog, Yosys, KLayout's
+Python module (`klayout`) for the layout script, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. `signoff` is a tool that the
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows are
 pending (signoff/pending) a whole run ends `SIGNOFF OPEN`.
 
@@ -54,12 +57,15 @@ all 64 cells):
 
     make tt
 
-Run the tests (Python measurements and stimulus, the logic's Icarus unit test):
+Run the tests (Python measurements and stimulus, the layout rule measurement and its run on the drawn sense
+amplifier, the logic's Icarus unit test):
 
     make test
 
 `make signoff` runs `signoff run` on every configuration, as CI does (`.ci/run`). One bench at one corner while
-working: `signoff sim signoff/tuplatch.toml BENCH --corner tt`.
+working: `signoff sim signoff/tuplatch.toml BENCH --corner tt`. Records that CI does not make: `make crossings`
+(each block's shortest bench at the crossings of the specification's ranges), `make railfed` (the amplifier fed
+from the rail), `make plots` and `make layout-png` (the datasheet's pictures).
 
 ## Layout of the repository
 
@@ -70,6 +76,7 @@ working: `signoff sim signoff/tuplatch.toml BENCH --corner tt`.
 | rtl/ | tuplatch_ctrl and its co-simulation wrapper |
 | benches/ | ngspice decks, one a bench |
 | tuplatch/ | Python: the request sequences and the waveform measurements of the whole-circuit benches |
-| tests/ | pytest tests and the logic's Icarus testbench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the sense amplifier's klayout.db script and the project's own measurement of two layout rules |
+| tests/ | pytest tests, the logic's Icarus testbench and the planted layout fault (tests/faults/) |
+| signoff/ | the sign-off configurations (the read path, and the drawn sense amplifier), the locked limits, the pending list and the crossings' configuration |
 | doc/ | datasheet, design notes and the design review |
