@@ -254,11 +254,12 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges that the
-five corners leave out (26 December 2026, outside CI; the amplifier extracted as drawn before its latch PMOS
-went from 1.2/0.13 to 1.8/0.2 um, the timing block before its write window was shortened). Every block worked
-at every crossing. One case missed a block requirement and was mended: at ss process, 1.08 V and 125 C the write
-pulse ended 2.66 ns after the CLK fall, after CLK rose. The write window is now three long stages instead of
-five, and the case is the row ``write_end_slow_hot`` (2.22 ns).
+five corners leave out (outside CI; the run of 26 December 2026 on the final design, the amplifier extracted from
+its layout, the other blocks on the schematic; 10.8 min on two cores). Every block worked at every crossing. An
+earlier run, before the write window was shortened, found one case that missed a block requirement, and it was
+mended: at ss process, 1.08 V and 125 C the write pulse ended 2.66 ns after the CLK fall, after CLK rose. The
+write window is now three long stages instead of five, and the case is the row ``write_end_slow_hot``, 2.22 ns
+in this run (``timing_phases`` runs at 125 C at every crossing for that row).
 
 .. list-table::
    :header-rows: 1
@@ -290,21 +291,21 @@ five, and the case is the row ``write_end_slow_hot`` (2.22 ns).
      - 173
      - 0.128
      - 0.43
-     - 71.5
-     - 0.04
+     - 72.4
+     - 0.08
    * - ff, 1.32 V, -40 C
      - 122.3
      - 251
      - 0.062
      - 0.31
-     - 74.8
-     - 0
+     - 75.0
+     - 0.04
    * - tt, res and cap wcs
      - 73.8
      - 237
      - 0.114
      - 0.45
-     - 63.3
+     - 63.5
      - 0
    * - tt, res and cap bcs
      - 73.8
@@ -318,15 +319,15 @@ five, and the case is the row ``write_end_slow_hot`` (2.22 ns).
      - 248
      - 0.235
      - 0.60
-     - 42.2
+     - 42.0
      - 0.04
    * - ff, 125 C, cap wcs
      - 101.9
      - 184
      - 0.076
      - 0.36
-     - 93.5
-     - 0.08
+     - 95.9
+     - 0.12
 
 Read current, read SNM, write time and precharge come from ``cell_read``, ``cell_snm``, ``write`` and
 ``precharge`` (restore of BLM after a written 0). No read flipped a cell (``cell_disturb``), and the word line

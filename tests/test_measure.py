@@ -160,12 +160,17 @@ def test_table_absent(tmp_path):
         wave.read(tmp_path / "none.dat", ["v(clk)"])
 
 
+
+def run_post(folder, bench):
+    """Run the post-processing of one bench on the files in folder, as the sign-off does."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return subprocess.run([sys.executable, "-m", "tuplatch.post", bench], cwd=root, env=environment,
+                          capture_output=True, text=True)
+
 def test_post_fails_on_a_garbled_table(tmp_path):
     (tmp_path / "checkerboard.dat").write_text("time v(clk)\n0 0\n1e-9 nan\n2e-9 1\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    done = subprocess.run([sys.executable, "-m", "tuplatch.post", "checkerboard"], cwd=root, env=environment,
-                          capture_output=True, text=True)
+    done = run_post(tmp_path, "checkerboard")
     assert done.returncode == 1
     assert "error:" in done.stderr
 
@@ -175,10 +180,7 @@ def test_post_fails_on_a_garbled_split(tmp_path):
     lines = ["time clk se dout blm blbm"] + [f"{n}e-10 0 0 0 1.2 1.2" for n in range(1, 6)]
     lines[3] = "3e-10 0 0 0 1.2x 1.2"
     (tmp_path / "checkerboard.dat").write_text("\n".join(lines) + "\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    done = subprocess.run([sys.executable, "-m", "tuplatch.post", "checkerboard"], cwd=root, env=environment,
-                          capture_output=True, text=True)
+    done = run_post(tmp_path, "checkerboard")
     assert done.returncode == 1
     assert "not a number" in done.stderr
     assert "split_max_mv" not in done.stdout

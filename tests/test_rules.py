@@ -247,6 +247,19 @@ def test_notch_of_a_wide_shape_is_checked(capsys, tmp_path):
     assert findings(out, "M2.e") == ["M2.e at (0.600, 1.750) um: space 0.200 um < 0.24 um over a run of 2.500 um"]
 
 
+def check_wide_spacing(capsys, tmp_path, layer, rule, cases, wide_length, neighbour_width):
+    """A wide line and a neighbour beside it, for each (width, space, run, violations) case; returns the outputs."""
+    outputs = []
+    for width, space, run_um, violations in cases:
+        shapes = [(layer, (0, 0, width, wide_length)),
+                  (layer, (width + space, 0, width + space + neighbour_width, run_um))]
+        code, out, _ = run(capsys, gds(tmp_path, shapes))
+        assert code == violations, (width, space, run_um)
+        assert line(out, rule).startswith(f"{rule}: {violations} violation")
+        outputs.append(out)
+    return outputs
+
+
 @pytest.mark.parametrize("rule, layer", [("M1.f", METAL1), ("M4.f", (50, 0))])
 def test_very_wide_line_needs_0_6_um(capsys, tmp_path, rule, layer):
     cases = [
@@ -256,11 +269,7 @@ def test_very_wide_line_needs_0_6_um(capsys, tmp_path, rule, layer):
         (10.01, 0.59, 10.0, 0),
         (10.01, 0.59, 10.1, 1),
     ]
-    for width, space, run_um, violations in cases:
-        shapes = [(layer, (0, 0, width, 12.0)), (layer, (width + space, 0, width + space + 0.5, run_um))]
-        code, out, _ = run(capsys, gds(tmp_path, shapes))
-        assert code == violations, (width, space, run_um)
-        assert line(out, rule).startswith(f"{rule}: {violations} violation")
+    check_wide_spacing(capsys, tmp_path, layer, rule, cases, wide_length=12.0, neighbour_width=0.5)
 
 
 def test_top_metal2_wide_spacing(capsys, tmp_path):
@@ -271,11 +280,9 @@ def test_top_metal2_wide_spacing(capsys, tmp_path):
         (5.01, 4.0, 50.0, 0),
         (5.01, 4.0, 50.1, 1),
     ]
-    for width, space, run_um, violations in cases:
-        shapes = [(TOPMETAL2, (0, 0, width, 60.0)), (TOPMETAL2, (width + space, 0, width + space + 2.0, run_um))]
-        code, out, _ = run(capsys, gds(tmp_path, shapes))
-        assert code == violations, (width, space, run_um)
-        assert line(out, "TM2.bR").startswith(f"TM2.bR: {violations} violation")
+    outputs = check_wide_spacing(capsys, tmp_path, TOPMETAL2, "TM2.bR", cases, wide_length=60.0,
+                                 neighbour_width=2.0)
+    for (width, space, run_um, violations), out in zip(cases, outputs):
         if violations:
             assert f"space {space:.3f} um < 5.0 um over a run of {run_um:.3f} um" in findings(out, "TM2.bR")[0]
 
