@@ -353,31 +353,31 @@ Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml``
      - What it simulates
    * - ``residual_offset``
      - 80
-     - 3597
+     - 3407
      - one search after reset, then the input bisected from READY (16 samples a corner)
    * - ``checkerboard``
      - 5
-     - 1510
+     - 1591
      - reset, calibration, 64 writes and 64 reads of the whole read path
    * - ``sa_offset``
      - 48
-     - 600
+     - 642
      - the amplifier's untrimmed offset, 16 samples at three corners
    * - ``cell_split``
      - 37
-     - 329
+     - 391
      - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
      - 5
-     - 297
+     - 284
      - trip points at TRIM +31 and -31, then ten decisions
    * - ``trim_range``
      - 5
-     - 276
+     - 251
      - input bisected at TRIM +31, 0 and -31
    * - ``sa_hysteresis``
      - 5
-     - 141
+     - 150
      - trip point after a 1 and after a 0
    * - ``read_energy``
      - 1
@@ -385,13 +385,18 @@ Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml``
      - calibration, then 8 reads of mixed data
    * - ``calibration``
      - 1
-     - 44
+     - 39
      - column and amplifier with the logic, reset to READY
    * - ``timing_phases``, ``sa_noise``
      - 6
-     - 13
+     - 14
      - the write window at slow and hot, the noise estimate
    * - sum
      - 193
-     - 6880
+     - 6841
      -
+
+That ``.ci/run`` took 902 s of wall time on eight cores, of which 868 s were the rows of
+``signoff/tuplatch.toml`` and 20 s those of ``signoff/sense_amp.toml``. The sum, 6841 s, is within the
+10,000 s budget of simulation CPU; on two cores the rows would take about 6841 / 2 = 57 min, and the longest
+single run is a ``checkerboard`` run of 338 s.
