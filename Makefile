@@ -82,7 +82,7 @@ railfed: all
 	signoff sim signoff/tuplatch.toml sense_delay_railfed --corner tt -j 1 --out build/railfed
 
 # Each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave
-# out, for the datasheet (CI does not run it; about half an hour on two cores)
+# out, for the datasheet (CI does not run it; 11 minutes on two cores on 26 December 2026)
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rc_wcs,tt_rc_bcs,ss_cap_bcs,ff_cap_wcs
 CROSSING_BENCHES := cell_read cell_snm cell_disturb write precharge cell_load wl timing_phases trim_range sa_hysteresis
 .PHONY: crossings

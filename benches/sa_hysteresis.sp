@@ -1,6 +1,8 @@
 sense amplifier hysteresis: the trip point after a decision of 1 and after one of 0
-* Sense enable is high for 1.6 ns, as in the access phase of a read, and DOUT is read at its end. A decision
-* that has not resolved by then leaves DOUT at its last value, so the two trip points differ by the dead band.
+* Sense enable is high for 1.6 ns, as in the access phase of a read, and DOUT is read at its end. DOUT is pulled
+* low as SE rises and high once Q wins, so a decision that has not resolved by then reads 0. Anything that
+* carries the last decision into the next (a held output, or DOUT's edge coupling back into the latch) makes
+* the two trip points differ: the difference is the dead band.
 .param dv=0 code=0 vcm={vdd-0.04} last=1
 .param t5={code<0?0:vdd} mag={abs(code)}
 .param t0={floor(mag/1)-2*floor(mag/2)>0.5?vdd:0}

@@ -1,12 +1,18 @@
 tuplatch sense delay of the rail-fed amplifier: decap charge switches held on, 80 mV at the inputs, 10 fF on DOUT
 * The sense-delay bench with the amplifier's charge switches held on (CHG at VSS), so the latch pull-ups are fed
-* from the rail through them. Its delay, beside the product's, shows what the decaps give.
+* from the rail through them. Its delay, beside the product's, shows what the decaps give. Stimulus and
+* measurement are the sense-delay bench's own, from the file that both decks include.
 
 * The deck instantiates the amplifier's core, not the sense_amp cell, so it reads the core from the cell's
 * schematic itself.
 .include $ROOT/cells/sense_amp.spice
 
-* column 0 as in the read path, with the rail-fed amplifier
+* the amplifier with its charge switches held on, as the sense_amp cell wraps its core
+.subckt sense_amp_railfed INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
+XCORE INP INN SE SEB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS sense_amp_core
+.ends
+
+* column 0 as in netlist/column.spice, with the rail-fed amplifier in place of the sense_amp cell
 .subckt railfed_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT BL0 BLB0
 + VDD VDDSA VSS
 
@@ -38,7 +44,7 @@ xpre3 BL3 BLB3 PREB EQB VDD precharge
 
 xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 BLM BLBM VDD VSS colmux
 xwrite BLM BLBM DIN WEP VDD VSS write_driver
-xsa BLM BLBM SE SEB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDDSA VSS sense_amp_core
+xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDDSA VSS sense_amp_railfed
 
 * wire loads, as in the whole read path
 CBL0 BL0 VSS 8f
@@ -58,346 +64,8 @@ CSE SE VSS 2f
 CSEB SEB VSS 2f
 .ends
 
-* supplies: column, sense amplifier
-VDD vdd 0 {vdd}
-VSA vddsa 0 {vdd}
-
-* 200 MHz clock, high at the start so that the operating point has the amplifier in reset, first fall at 0.5 ns
-VCLK clk_src 0 pulse({vdd} 0 0.475n 50p 50p 2.45n 5n)
-RCLK clk_src clk 200
-
-* column 0 selected, read mode
-VSEL sel 0 {vdd}
-RCS0 sel cs0 1k
-RCS1 cs1 0 1k
-RCS2 cs2 0 1k
-RCS3 cs3 0 1k
-RCAL cal 0 1k
-RWE we 0 1k
-RDIN din 0 1k
-
-* trim code, changed between cycles
-VT0 tr0s 0 0
-VT1 tr1s 0 0
-VT2 tr2s 0 0
-VT3 tr3s 0 0
-VT4 tr4s 0 0
-VT5 tr5s 0 0
-RT0 tr0s trim0 1k
-RT1 tr1s trim1 1k
-RT2 tr2s trim2 1k
-RT3 tr3s trim3 1k
-RT4 tr4s trim4 1k
-RT5 tr5s trim5 1k
-
 xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
 + railfed_column
-CDOUT dout 0 10f
 
-* bitline sinks
-* The sink comes on as PREB turns the precharge off and is cut as SE rises, so the split holds at its value
-* at SE. VLEVEL gives its value in amperes as volts: positive pulls BLB0 down (data 1), negative pulls BL0 down.
-VLEVEL level 0 0
-VWINDOW window 0 pulse(0 1 0.5n 50p 50p 2.1n 5n)
-BGATE gate 0 V = v(window) * max(0, 1 - v(xcol.se) / {vdd}) *
-+ min(1, max(0, (v(xcol.preb) - 0.7 * {vdd}) / (0.3 * {vdd})))
-BSINKP bl0 0 I = max(0, -v(level)) * v(gate)
-BSINKN blb0 0 I = max(0, v(level)) * v(gate)
-
-* stored data and the output latch set (DOUT high); the clock starts high, so the amplifier is in reset
-.ic v(xcol.xc_0_0.q)={vdd} v(xcol.xc_0_0.qb)=0 v(xcol.xc_1_0.q)=0 v(xcol.xc_1_0.qb)={vdd} v(xcol.xc_2_0.q)={vdd} v(xcol.xc_2_0.qb)=0 v(xcol.xc_3_0.q)=0 v(xcol.xc_3_0.qb)={vdd}
-+ v(xcol.xc_4_0.q)={vdd} v(xcol.xc_4_0.qb)=0 v(xcol.xc_5_0.q)=0 v(xcol.xc_5_0.qb)={vdd} v(xcol.xc_6_0.q)={vdd} v(xcol.xc_6_0.qb)=0 v(xcol.xc_7_0.q)=0 v(xcol.xc_7_0.qb)={vdd}
-+ v(xcol.xc_8_0.q)={vdd} v(xcol.xc_8_0.qb)=0 v(xcol.xc_9_0.q)=0 v(xcol.xc_9_0.qb)={vdd} v(xcol.xc_10_0.q)={vdd} v(xcol.xc_10_0.qb)=0 v(xcol.xc_11_0.q)=0 v(xcol.xc_11_0.qb)={vdd}
-+ v(xcol.xc_12_0.q)={vdd} v(xcol.xc_12_0.qb)=0 v(xcol.xc_13_0.q)=0 v(xcol.xc_13_0.qb)={vdd} v(xcol.xc_14_0.q)={vdd} v(xcol.xc_14_0.qb)=0 v(xcol.xc_15_0.q)=0 v(xcol.xc_15_0.qb)={vdd}
-+ v(dout)={vdd}
-
-.csparam vddc={vdd}
-.options method=gear reltol=1e-4 rshunt=1e11 klu
-.save v(xcol.se) v(xcol.blm) v(xcol.blbm) v(dout)
-* The stop time lies beyond any run: the control section ends the simulation after the last case. A 20 ps step
-* cap moved no delay by more than 2 ps and no trip point by more than 0.1 mV from a 10 ps run at tt.
-.tran 20p 400n
-
-.control
-let half = $&vddc / 2
-
-* codes in the order run, and the cases at each: the split is taken from the trip point (or from zero at
-* TRIM 0) for the row, and from zero for the uncancelled cases, which no row reads
-let codes = vector(3)
-let codes[0] = 31
-let codes[1] = -31
-let codes[2] = 0
-let case_data = vector(4)
-let case_data[0] = 1
-let case_data[1] = 0
-let case_data[2] = 1
-let case_data[3] = 0
-let case_row = vector(4)
-let case_row[0] = 1
-let case_row[1] = 1
-let case_row[2] = 0
-let case_row[3] = 0
-let trips = vector(3)
-let trips[2] = 0
-
-* The trip point is bracketed by measured splits until the bracket is under 1 mV. At TRIM +31 it lies within
-* 192 mV of zero (eight steps or more). At -31 the search starts within 12 mV of the mirror of +31 (five steps)
-* and covers the whole range if the trip point lies outside.
-let bisect_steps = 8
-let bisect_reach = 0.192
-let bisect_width = 0.001
-let extra_steps = 4
-let mirror_steps = 5
-let mirror_reach = 0.012
-let beyond = 0.08
-let set_margin = 0.12
-
-* sink per volt of split on each bitline, a first guess that every cycle of 40 mV or more refines from its own
-* split; a side not yet used takes the other side's value
-let gain_p = 16e-6 / 0.08
-let gain_n = 16e-6 / 0.08
-let used_p = 0
-let used_n = 0
-
-let worst = 0
-let worst_uncancelled = 0
-let broken = 0
-let broken_uncancelled = 0
-let split_min = 1
-let split_max = 0
-let dout_state = 1
-let stop_at = 3.5e-9
-let started = 0
-let cycle = 0
-
-let t = 0
-while t lt 3
-  let code = codes[t]
-  let magnitude = abs(code)
-  let bit0 = (magnitude - 2 * floor(magnitude / 2)) * $&vddc
-  let bit1 = (floor(magnitude / 2) - 2 * floor(magnitude / 4)) * $&vddc
-  let bit2 = (floor(magnitude / 4) - 2 * floor(magnitude / 8)) * $&vddc
-  let bit3 = (floor(magnitude / 8) - 2 * floor(magnitude / 16)) * $&vddc
-  let bit4 = (floor(magnitude / 16) - 2 * floor(magnitude / 32)) * $&vddc
-  let bit5 = (code ge 0) * $&vddc
-  alter vt0 dc = $&bit0
-  alter vt1 dc = $&bit1
-  alter vt2 dc = $&bit2
-  alter vt3 dc = $&bit3
-  alter vt4 dc = $&bit4
-  alter vt5 dc = $&bit5
-
-  let steps = 0
-  let cases = 2
-  if code ne 0
-    let steps = bisect_steps
-    let cases = 4
-  end
-  let low = 0
-  let high = bisect_reach
-  let widened = 1
-  if code lt 0
-    let steps = mirror_steps
-    let low = -trips[0] - mirror_reach
-    let high = -trips[0] + mirror_reach
-    let widened = 0
-  end
-  let found_low = 0
-  let found_high = 0
-  let bisecting = steps gt 0
-  let trip = 0
-  let done = 0 * vector(4)
-  let finished = 0
-  let step = 0
-  let guard = 0
-  while finished lt cases and guard lt 40
-    * pick this cycle's input: a bisection step, then each case after a decision of the other value
-    let action = 0
-    let pick = -1
-    if bisecting
-      let target = (low + high) / 2
-    else
-      let j = 0
-      while j lt cases
-        if pick lt 0 and done[j] eq 0 and case_data[j] ne dout_state
-          let pick = j
-        end
-        let j = j + 1
-      end
-      if pick lt 0
-        let action = 2
-        let j = 0
-        while j lt cases
-          if pick lt 0 and done[j] eq 0
-            let pick = j
-          end
-          let j = j + 1
-        end
-        let target = trip + set_margin
-        if case_data[pick] gt 0
-          let target = trip - set_margin
-        end
-      else
-        let action = 1
-        let reference = trip * case_row[pick]
-        let target = reference - beyond
-        if case_data[pick] gt 0
-          let target = reference + beyond
-        end
-      end
-    end
-    let level = target * gain_n
-    if target lt 0
-      let level = target * gain_p
-    end
-    alter vlevel dc = $&level
-
-    if started
-      delete all
-      stop when time > $&stop_at
-      resume
-    else
-      stop when time > $&stop_at
-      run
-      let started = 1
-    end
-    let n = length(time)
-
-    let t_se = -1
-    meas tran t_se when v(xcol.se)=$&half rise=last
-    if t_se lt stop_at - 3e-9
-      echo "error: no SE in cycle $&cycle"
-      quit 1
-    end
-    meas tran input_p find v(xcol.blm) at=$&t_se
-    meas tran input_n find v(xcol.blbm) at=$&t_se
-    meas tran dout_at_se find v(dout) at=$&t_se
-    let split = input_p - input_n
-    let decision = v(dout)[n-1] gt half
-    if abs(target) gt 0.04 and abs(split) gt 0.004
-      if target lt 0
-        let gain_p = gain_p * target / split
-        let used_p = 1
-        if used_n eq 0
-          let gain_n = gain_p
-        end
-      else
-        let gain_n = gain_n * target / split
-        let used_n = 1
-        if used_p eq 0
-          let gain_p = gain_n
-        end
-      end
-    end
-
-    * bisection step, on the split measured
-    if action eq 0
-      if decision
-        if found_high eq 0 or split lt high
-          let high = split
-        end
-        let found_high = 1
-      else
-        if found_low eq 0 or split gt low
-          let low = split
-        end
-        let found_low = 1
-      end
-      let step = step + 1
-      let bracketed = found_low and found_high
-      if step ge steps and bracketed and (high - low) lt bisect_width
-        let trip = (low + high) / 2
-        let trips[t] = trip
-        let bisecting = 0
-      end
-      if bisecting and step ge steps and bracketed eq 0 and widened eq 0
-        let widened = 1
-        let steps = step + bisect_steps
-        if found_low eq 0
-          let low = -bisect_reach
-        end
-        if found_high eq 0
-          let high = 0
-        end
-      end
-      if bisecting and step ge steps + extra_steps
-        echo "error: no trip point within 1 mV at TRIM $&code after $&step steps"
-        quit 1
-      end
-    end
-
-    * measured case: DOUT must switch to the data within the cycle
-    if action eq 1
-      let data = case_data[pick]
-      let switched = ((dout_at_se gt half) ne data) and (decision eq data)
-      let margin_mv = (split - trip * case_row[pick]) * (2 * data - 1) * 1000
-      if switched
-        let t_out = -1
-        meas tran t_out when v(dout)=$&half cross=last
-        let delay = (t_out - t_se) * 1e9
-        echo "trim $&code data $&data: $&margin_mv mV past the reference, $&delay ns"
-      else
-        echo "trim $&code data $&data: $&margin_mv mV past the reference, DOUT did not switch to the data"
-      end
-      if case_row[pick]
-        if switched
-          if delay gt worst
-            let worst = delay
-          end
-        else
-          let broken = 1
-        end
-        let margin = margin_mv / 1000
-        if margin lt split_min
-          let split_min = margin
-        end
-        if margin gt split_max
-          let split_max = margin
-        end
-      else
-        if switched
-          if delay gt worst_uncancelled
-            let worst_uncancelled = delay
-          end
-        else
-          let broken_uncancelled = 1
-        end
-      end
-      let done[pick] = 1
-      let finished = finished + 1
-    end
-
-    let dout_state = decision
-    let stop_at = stop_at + 5e-9
-    let cycle = cycle + 1
-    let guard = guard + 1
-  end
-  if finished lt cases
-    echo "error: the cases at TRIM $&code did not finish"
-    quit 1
-  end
-  let t = t + 1
-end
-
-* figures: the splits are taken past each case's reference over the row's cases
-let trip_plus_mv = trips[0] * 1000
-let trip_minus_mv = trips[1] * 1000
-let split_min_mv = split_min * 1000
-let split_max_mv = split_max * 1000
-echo "cycles = $&cycle"
-echo "trip_plus_mv = $&trip_plus_mv"
-echo "trip_minus_mv = $&trip_minus_mv"
-echo "split_min_mv = $&split_min_mv"
-echo "split_max_mv = $&split_max_mv"
-if broken_uncancelled
-  echo "note: at TRIM +31 or -31, 80 mV from zero was read wrong, so no uncancelled delay is printed"
-else
-  echo "t_se_dout_railfed_uncancelled_ns = $&worst_uncancelled"
-end
-if broken
-  echo "error: a decision 80 mV past its reference was wrong, so no delay is printed"
-  quit 1
-end
-echo "t_se_dout_railfed_ns = $&worst"
-.endc
+.include $ROOT/benches/sense_delay_cases.inc
 .end

@@ -226,15 +226,15 @@ Rows of the project's own:
      - 0.16 at ff_hot
    * - input-referred noise, an estimate from .noise, uV (``sa_noise``)
      - <= 1000
-     - 344 at ff_hot
+     - 305 at ff_hot
    * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
      - <= 2.5
      - 2.22
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
 estimate from ``.noise``. It repeats the amplifier's first stage with its sizes, biases it as early in a
-decision, and integrates its input-referred density (5 to 7 nV per root Hz) over the bandwidth of a 0.2 ns
-integration. A sigma of at most 0.34 mV is small beside the 5 mV residual budget.
+decision, and integrates its input-referred density (4.5 to 6.1 nV per root Hz) over the bandwidth of a 0.2 ns
+integration. A sigma of at most 0.31 mV is small beside the 5 mV residual budget.
 
 The untrimmed sigma over 16 samples moves by about a fifth from one set of draws to another, because each change
 of the extracted netlist draws the devices in another order. Three layouts of 25 and 26 December 2026 that
@@ -245,9 +245,9 @@ Decaps against the rail
 -----------------------
 
 ``make railfed`` runs the same amplifier with its latch fed from the rail (decap charge switches held on) on the
-``sense_delay`` procedure at tt on the schematic: 0.353 ns from SE to DOUT, against 0.357 ns for the product
-amplifier on the schematic (``signoff sim ... sense_delay --corner tt --schematic``, 26 December 2026) and
-0.385 ns extracted. The decaps keep the decision's charge off the supply, which is their purpose; they do not
+``sense_delay`` procedure at tt on the schematic (both decks include the same stimulus and measurement): 0.349 ns
+from SE to DOUT, against 0.357 ns for the product amplifier on the schematic (``signoff sim ... sense_delay
+--corner tt --schematic``) and 0.385 ns extracted, all three runs of 26 December 2026. The decaps keep the decision's charge off the supply, which is their purpose; they do not
 make the latch faster.
 
 Crossings

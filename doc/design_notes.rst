@@ -66,8 +66,8 @@ Decaps slower than the rail
 In the first cut the decaps held 0.98 VDD at SE at tt, and the decap-fed latch decided 0.57 ns after SE in the
 worst case against 0.53 ns for the same latch fed from the rail (``sense_delay``). The decaps keep the decision's
 charge off the supply, which is their purpose, but they do not make the latch faster. The comparison now runs
-outside CI (``make railfed``): 0.353 ns fed from the rail against 0.357 ns for the product, both on the
-schematic at tt, and ``sense_delay`` prints the decap voltage at SE at every corner.
+outside CI (``make railfed``): 0.349 ns fed from the rail against 0.357 ns for the product, both on the
+schematic at tt (run of 26 December 2026), and ``sense_delay`` prints the decap voltage at SE at every corner.
 
 ngspice control-language traps
 ------------------------------
@@ -236,3 +236,22 @@ out. Its five long-channel stages are slowest there, and the write pulse ended 2
 after CLK rose. The write window is now three stages, which still holds the word line for 1.0 ns at sf_cold,
 more than four times the write time, and the pulse ends at 2.22 ns there. The case is the row
 ``write_end_slow_hot``.
+
+Rail-fed comparison on an old procedure
+---------------------------------------
+
+The rail-fed deck began as a copy of the sense-delay bench, and it kept that bench's old procedure when the
+bench moved on: the split taken at SE's 50% point instead of 10%, bisection refined only from 40 mV, and no
+repeat of a case that starts with DOUT already at its data. Its 0.353 ns was therefore not measured as the
+product's 0.357 ns was. Both decks now include one file of stimulus and measurement
+(benches/sense_delay_cases.inc) and differ only in the column they instantiate; the rail-fed figure on the
+shared procedure is 0.349 ns, and the product's figures are unchanged (0.385 ns extracted at tt).
+
+Noise bench on the old input pair
+---------------------------------
+
+The noise estimate repeats the amplifier's first stage, because ngspice's ``.noise`` needs an operating point
+that the amplifier does not have while it decides. When the input pair went from 4/0.25 um to 6/0.25 um with
+two fingers, the copy in ``sa_noise`` kept 4/0.25 um, and the row printed 344 uV at ff_hot for a pair that is no
+longer built. The copy now has the cell's sizes (305 uV at ff_hot, 26 December 2026), and a test in
+tests/test_benches.py fails when the two differ.

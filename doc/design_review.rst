@@ -64,7 +64,8 @@ First review of the plan
      - A "decap off" comparison with the charge switches held off leaves the pull-ups without charge, so DOUT
        never moves and the failed measure voids the run.
      - The comparison is a rail-fed variant, listed in the bench's ``may_fail`` and in no locked row.
-     - ``sense_delay_railfed``, run by ``make railfed`` outside CI, prints ``t_se_dout_railfed_ns``.
+     - ``sense_delay_railfed``, run by ``make railfed`` outside CI, prints ``t_se_dout_ns`` with the
+       procedure of ``sense_delay``, from the stimulus and measurement file that both decks include.
    * - DR8
      - breaks the 30-minute CI target
      - A residual-offset bench that replays reset and the search at every bisection step costs five times the
@@ -291,3 +292,33 @@ Cases found by the project's runs
      - The write pulse ended 2.66 ns after the CLK fall, after CLK rose (``make crossings``).
      - Write window of three long stages instead of five: 2.22 ns.
      - Row ``write_end_slow_hot`` (``timing_phases`` at ss_cold and 125 C).
+
+Cases found by reading the change again
+---------------------------------------
+
+A reading of part of the diff against the design before the amplifier was resized and drawn (the cells, the
+benches, the configurations, the Makefile, CI and the rule measurement; the layout script was not read again),
+after the sign-off run, found two benches that had kept copies of parts that the change had moved on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RC1
+     - voids the noise row
+     - ``sa_noise`` repeats the amplifier's first stage for ``.noise``, and its copy kept the first cut's 4/0.25 um
+       pair after the cell moved to 6/0.25 um with two fingers: the row judged a pair that is not built.
+     - The copy has the cell's sizes: 305 uV at ff_hot instead of 344 uV.
+     - tests/test_benches.py compares the copy's sizes with the cell's; row ``sa_noise_estimate``.
+   * - RC2
+     - voids the rail-fed comparison
+     - The rail-fed deck was a copy of ``sense_delay`` and kept its old procedure (split at SE's 50% point,
+       refinement from 40 mV, no repeat of a case that starts at its data), so its 0.353 ns was not measured as
+       the product's 0.357 ns.
+     - Both decks include one stimulus and measurement file and differ only in the column: 0.349 ns.
+     - ``make railfed``; ``sense_delay`` at tt gives the same 0.385 ns as before.
