@@ -353,39 +353,39 @@ Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml``
      - What it simulates
    * - ``residual_offset``
      - 80
-     - 3407
+     - 3449
      - one search after reset, then the input bisected from READY (16 samples a corner)
    * - ``checkerboard``
      - 5
-     - 1591
+     - 1571
      - reset, calibration, 64 writes and 64 reads of the whole read path
    * - ``sa_offset``
      - 48
-     - 642
+     - 649
      - the amplifier's untrimmed offset, 16 samples at three corners
    * - ``cell_split``
      - 37
-     - 391
+     - 392
      - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
      - 5
-     - 284
+     - 276
      - trip points at TRIM +31 and -31, then ten decisions
    * - ``trim_range``
      - 5
-     - 251
+     - 226
      - input bisected at TRIM +31, 0 and -31
    * - ``sa_hysteresis``
      - 5
-     - 150
+     - 152
      - trip point after a 1 and after a 0
    * - ``read_energy``
      - 1
-     - 73
+     - 76
      - calibration, then 8 reads of mixed data
    * - ``calibration``
      - 1
-     - 39
+     - 44
      - column and amplifier with the logic, reset to READY
    * - ``timing_phases``, ``sa_noise``
      - 6
@@ -393,10 +393,10 @@ Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml``
      - the write window at slow and hot, the noise estimate
    * - sum
      - 193
-     - 6841
+     - 6850
      -
 
-That ``.ci/run`` took 902 s of wall time on eight cores, of which 868 s were the rows of
-``signoff/tuplatch.toml`` and 20 s those of ``signoff/sense_amp.toml``. The sum, 6841 s, is within the
-10,000 s budget of simulation CPU; on two cores the rows would take about 6841 / 2 = 57 min, and the longest
-single run is a ``checkerboard`` run of 338 s.
+That ``.ci/run`` took 902 s of wall time on eight cores, of which 869 s were the rows of
+``signoff/tuplatch.toml`` and 18 s those of ``signoff/sense_amp.toml``. The sum, 6850 s, is within the
+10,000 s budget of simulation CPU; on two cores the rows would take about 6850 / 2 = 57 min, and the longest
+single run is a ``checkerboard`` run of 326 s.
