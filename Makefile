@@ -81,6 +81,50 @@ layout-png: layout
 railfed: all
 	signoff sim signoff/tuplatch.toml sense_delay_railfed --corner tt -j 1 --out build/railfed
 
+# Trip point of the amplifier at every trim code at tt, for the datasheet (CI does not run it; 8 minutes on one
+# core on 26 December 2026)
+.PHONY: trim-transfer
+trim-transfer: setup all
+	$(VENV)/bin/python -m pip install -q matplotlib
+	signoff sim signoff/tuplatch.toml trim_transfer --corner tt -j 1 --out build/trim_transfer
+	$(VENV)/bin/python doc/plots/plot_trim.py build/trim_transfer/spec/trim_transfer/tt/run.log doc/trim_transfer.png
+
+# The logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (about a minute)
+.PHONY: flow
+flow:
+	$(PYTHON) flow/logic_flow.py
+
+# Read model: its parameters fitted at every corner from transistor runs (committed in model/params), and SE to
+# DOUT against the split, from 10 to 400 mV, in the model beside the transistors (CI does not run it)
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
+.PHONY: model-params
+model-params: setup all
+	$(VENV)/bin/python -m pip install -q matplotlib
+	signoff sim signoff/tuplatch.toml model_sweep --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 \
+	  --out build/model
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/model/spec/model_sweep/$$corner/model_params.txt model/params/$$corner.txt || exit 1; done
+	$(VENV)/bin/python doc/plots/plot_delay.py \
+	  --title "model_sweep: column 0 with the extracted amplifier against the read model, TRIM 0" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/model/spec/model_sweep/$(corner)/sweep_transistor.txt,build/model/spec/model_sweep/$(corner)/sweep_model.txt) \
+	  doc/delay_split.png
+
+# Calibration of the read model over 2,000 drawn offsets a corner, from the committed parameters: sigma 8 mV as
+# designed, and 16 mV so that the ends of the trim range are reached
+.PHONY: records
+records: setup
+	$(VENV)/bin/python -m pip install -q matplotlib
+	for corner in $(MODEL_CORNERS); do mkdir -p build/records/$$corner build/records/$$corner-wide && \
+	  $(PYTHON) -m tuplatch.records model/params/$$corner.txt build/records/$$corner --draws 2000 --sigma 8 \
+	  && $(PYTHON) -m tuplatch.records model/params/$$corner.txt build/records/$$corner-wide --draws 2000 \
+	  --sigma 16 || exit 1; done
+	$(VENV)/bin/python doc/plots/plot_residual.py \
+	  --title "read model with tuplatch_ctrl: 2,000 offsets a corner, sigma 8 mV" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/$(corner)/records.csv) doc/residual_model.png
+
 # Each block's shortest bench at the crossings of the specification's ranges that the sign-off corners leave
 # out, for the datasheet (CI does not run it; 11 minutes on two cores on 26 December 2026)
 CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rc_wcs,tt_rc_bcs,ss_cap_bcs,ff_cap_wcs

@@ -7,7 +7,10 @@ decap-assisted latch sense amplifier. A 6-bit sign-magnitude capacitive trim can
 and the control logic sets it by a successive-approximation search after every reset.
 
 The sense amplifier is drawn (layout/sense_amp.py) and every row that includes it simulates its extracted
-netlist. The other blocks are schematics with the kit's junctions and estimated wire loads.
+netlist. The other blocks are schematics with the kit's junctions and estimated wire loads. The control logic
+(rtl/tuplatch_ctrl.sv) is synthesizable SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and
+a real-number SystemVerilog model of the read path (model/) stands in for the transistors where a record is
+too long to simulate them.
 
 Pins
 ----
@@ -74,6 +77,66 @@ trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises
 
    The last write of the checkerboard and the first three reads, at tt with the extracted amplifier
    (``make plots``: a ``checkerboard`` run at tt, 26 December 2026, plotted by doc/plots/plot_read.py).
+
+Timing
+------
+
+Times from the CLK fall, on the schematic (the amplifier extracted), from ``timing_phases`` and the read
+model's characterisation in the sign-off corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Interval
+     - tt
+     - slowest
+     - limit or budget
+   * - CLK fall to word line 50%
+     - 0.20 ns
+     - 0.31 ns (ss_cold)
+     - 0.35 ns
+   * - CLK fall to SE 50%
+     - 0.33 ns
+     - 0.52 ns (ss_cold)
+     - split of 80 mV or more at SE
+   * - SE to DOUT, 80 mV, 10 fF
+     - 0.385 ns
+     - 0.557 ns (ss_cold)
+     - 1.0 ns
+   * - DOUT settled after the rising edge (2.5 ns + the two above)
+     - 3.2 ns
+     - 3.6 ns (ss_cold)
+     - 4.7 ns (0.3 ns before the next edge)
+   * - requests (A_ROW, A_COL, WE, DIN) after the rising edge
+     - set by the bench
+     - set by the bench
+     - 1.0 ns, as the logic's flow times them
+   * - logic outputs settled after the rising edge
+     - timed by the flow
+     - timed by the flow
+     - 2.0 ns, 0.5 ns ahead of the CLK fall
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Mode
+     - Entered
+     - Behaviour
+   * - reset
+     - RST_N low
+     - No word line opens, TRIM is 0, CAL and READY are low. SE still fires every cycle.
+   * - calibration
+     - RST_N released
+     - CAL high for seven cycles: equalizer held on, word lines off, one decision a cycle sets TRIM.
+   * - normal
+     - READY high
+     - Requests are registered and served; TRIM is frozen until the next reset. Requests made before READY are
+       ignored.
 
 Sense amplifier
 ---------------
@@ -189,6 +252,13 @@ Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_c
      -
      -
      -
+   * - model's SE to DOUT against the transistors', largest difference, % (``model_agreement``)
+     - <= 15
+     - 4.06
+     - 4.14
+     - 1.99
+     - 3.55
+     - 2.50
 
 In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
 calibrated part reaches those codes only against an offset of its own; it lands between 79.4 and 80.3 mV past
@@ -202,6 +272,10 @@ The trim's reach depends on how its inputs are driven. ``trim_range`` drives the
 with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
 row above. The residual offset's stretch goal of 3 mV is missed at ff_hot and fs_hot (4.13 and 3.98 mV), where
 one trim step is 2.1 to 2.3 mV with the inputs on the bitlines. The 80 samples' codes lie between -4 and +6.
+
+The logic's rows, each run once: ``logic_bench`` 0 failures in 6891 checks, ``logic_reset`` 0 unknown outputs in
+9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.28 and 0.44 ns at the slow corner
+and 0.71 and 0.19 ns at the fast corner.
 
 Rows of the project's own:
 
@@ -230,6 +304,12 @@ Rows of the project's own:
    * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
      - <= 2.5
      - 2.22
+   * - the model's split at SE, nominal cell, mV (``model_agreement``)
+     - >= 80
+     - 157 at sf_cold
+   * - the model's SE to DOUT, 80 mV, worst of TRIM 0, +31 and -31, ns (``model_agreement``)
+     - <= 1.0
+     - 0.548 at ss_cold
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
 estimate from ``.noise``. It repeats the amplifier's first stage with its sizes, biases it as early in a
@@ -249,6 +329,229 @@ Decaps against the rail
 from SE to DOUT, against 0.357 ns for the product amplifier on the schematic (``signoff sim ... sense_delay
 --corner tt --schematic``) and 0.385 ns extracted, all three runs of 26 December 2026. The decaps keep the decision's charge off the supply, which is their purpose; they do not
 make the latch faster.
+
+Trim transfer
+-------------
+
+.. figure:: trim_transfer.png
+
+   Trip point against trim code, sense amplifier alone with stiff inputs, extracted, tt (``make
+   trim-transfer``: a ``trim_transfer`` run of 26 December 2026, 8 minutes on one core).
+
+The trip point moves by 2.00 mV a code on average on either side at tt. The steps are not equal: about 2.38 mV a
+code up to magnitude 15 and 1.91 mV above, because the 16-unit group moves the trip point by only about 14.7
+steps of the lower bits. At the carry from 15 to 16 the trip point steps back, by 0.55 mV on the positive side
+and 0.76 mV on the negative side (largest step 1.38 LSB). The schematic shows the same (a step back of 1.6 mV on
+the negative side, ``--schematic`` run of the same day). A search that ends next to the carry is left up to one
+step plus the step back from its trip point, and the transistor rows of the residual offset, which include
+that, hold at every corner. The cause is not isolated yet.
+
+Read model
+----------
+
+model/tuplatch_model.sv is a real-number SystemVerilog model of the read path, written as its equations. The
+parameters are data, one file a corner in model/params, fitted to transistor runs of that corner:
+
+- A read's bitline split grows at I_cell / C_BL from the word line's 50% point and is sampled when SE rises:
+  split = I_cell / C_BL x (t_SE - t_WL). In calibration, or with no row selected, the input is zero.
+- The amplifier decides sign(V_in - V_os + V_trim(code)), with V_trim(code) = -code x LSB of the code's side, so
+  a positive code raises the trip point.
+- A 1 reaches DOUT t0 + t0_code x abs(code) + tau x ln(V_swing / abs(V_eff)) after SE; a 0 reaches it when SE
+  pulls DOUT low, with its own t0 and terms. DOUT holds until the next SE.
+
+``model_agreement`` (tuplatch/model_agreement.py, a command bench) characterises each corner on column 0 with
+its timing and the extracted amplifier, through the sense-delay bench's own stimulus (benches/sense_cases.inc).
+It bisects the trip point at TRIM 0, +31 and -31, times both decisions at 20, 40, 160 and 320 mV past the trip
+point at TRIM 0 and at 40 and 160 mV at TRIM +31 and -31, and measures the clock-to-word-line and clock-to-SE
+times, a cell's read current and the bitline capacitance that the bench's sink discharges. It fits the model
+by least squares, runs the model in Icarus on the inputs of the sense-delay row's cases (80 mV from zero at
+TRIM 0, from the trip point at +31 and -31), simulates the transistors on the same cases in the same run and
+prints the largest relative difference as ``delay_error_pct``. Parameters fitted by ``make model-params``
+(``model_sweep`` at the five corners, 26 December 2026):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - t_WL, t_SE (ns)
+     - 0.196, 0.334
+     - 0.306, 0.524
+     - 0.146, 0.250
+     - 0.245, 0.420
+     - 0.178, 0.303
+   * - I_cell (uA), C_BL (fF)
+     - 73.8, 52.5
+     - 40.2, 51.0
+     - 101.9, 53.1
+     - 45.5, 50.9
+     - 94.3, 54.3
+   * - V_os (mV)
+     - 0.28
+     - 0.40
+     - 0.59
+     - 0.28
+     - 0.44
+   * - LSB positive, negative (mV)
+     - 1.59, 1.57
+     - 1.11, 1.15
+     - 2.26, 2.29
+     - 1.21, 1.21
+     - 2.08, 2.11
+   * - t0, tau of a 1 (ps)
+     - 264, 38.0
+     - 422, 44.5
+     - 193, 37.4
+     - 331, 37.2
+     - 237, 41.5
+   * - t0 of a 0 (ps)
+     - 82.4
+     - 137.9
+     - 60.4
+     - 118.5
+     - 67.6
+   * - delay of a 1 per unit code (ps)
+     - 0.43
+     - 0.34
+     - 0.72
+     - 0.49
+     - 0.65
+   * - model's split at SE (mV)
+     - 194
+     - 172
+     - 199
+     - 157
+     - 217
+
+.. figure:: delay_split.png
+
+   SE to DOUT against the split at TRIM 0, transistors (points) and the model (lines), five corners (``make
+   model-params``, 26 December 2026; the amplifier extracted, the column on the schematic).
+
+The model follows the transistors within 4.2% on the row's cases at every corner. Away from 80 mV it is less
+close: the logarithm is straight, while the latch is slower than it at 10 mV (0.72 against 0.63 ns at ss_cold)
+and saturates above 200 mV. The trim is linear on each side, so the model leaves out the step back at the
+carry. Its split at SE is 25 to 35% above the transistors' (``cell_split``: 121 mV at sf_cold against the
+model's 157 mV), because it takes the cell's current with the word line and the bitline at the full supply.
+The model's split and delay are rows of the project's own at every corner, so that a change of the circuits
+that moves them beyond the specification's limits is seen in the model too.
+
+Calibration in the model
+------------------------
+
+``make records`` calibrates the model with the logic (tuplatch_ctrl, Icarus) against 2,000 drawn offsets a
+corner, with the committed parameters, and records the residual |V_eff| at zero input and the codes. With the
+design's sigma of 8 mV no draw reaches the ends of the trim range; a second set with 16 mV does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - worst, 8 mV
+     - above 3 mV
+     - worst, 16 mV
+     - above 5 mV
+     - above 3 mV
+     - codes at +/-31
+   * - tt
+     - 1.59
+     - 0
+     - 8.98
+     - 1
+     - 1
+     - 3, 1
+   * - ss_cold
+     - 1.15
+     - 0
+     - 23.87
+     - 23
+     - 31
+     - 28, 20
+   * - ff_hot
+     - 2.29
+     - 0
+     - 2.29
+     - 0
+     - 0
+     - 0, 0
+   * - sf_cold
+     - 1.21
+     - 0
+     - 20.87
+     - 17
+     - 22
+     - 17, 16
+   * - fs_hot
+     - 2.11
+     - 0
+     - 2.11
+     - 0
+     - 0
+     - 0, 0
+
+Residuals are in mV and counts of 2,000. With 8 mV no residual exceeds one step of the trim. The misses of the
+16 mV set are offsets beyond the trim's reach at the slow corners (35 mV at ss_cold in the model), where the
+code saturates at +31 or -31 as it should. The model's residual leaves out what the transistor row adds: the
+change of the trim's effect between calibration and read, the carry and noise, which take the worst of 16
+extracted samples to 4.13 mV at ff_hot.
+
+.. figure:: residual_model.png
+
+   Residual offset after calibration in the model, 2,000 draws a corner, sigma 8 mV (``make records``,
+   26 December 2026).
+
+Logic
+-----
+
+tuplatch_ctrl registers the requests, decodes ROW and CS one-hot and runs the calibration: the sign at TRIM 0,
+then TRIM4 to TRIM0, one decision a cycle, keeping a unit while the decision keeps its sign. Three benches
+check it, all in CI:
+
+- ``logic_bench`` (benches/logic/tb_logic.sv, Icarus) runs the logic against the read model with the typical
+  parameters: checkerboard and inverse, a March C- over the 64 cells, calibration against 40 drawn offsets and
+  the ends of the trim range (the code must saturate with the right sign), resets at 32 points of a
+  calibration, a read in the first cycle after READY, and writes and reads requested before READY. It prints
+  the number of checks and failures, and a bench with no checks fails.
+- ``logic_reset`` (benches/logic/tb_reset.sv) drives every input unknown and then random during and after
+  reset and counts the output bits ever unknown from one step after reset asserts.
+- ``logic_flow`` (flow/logic_flow.py) runs the stock OpenROAD-flow-scripts flow on ihp-sg13g2 at 200 MHz, in a
+  100 um core inside a 140 um die, repairing at the slow and fast Liberty corners together with a 0.1 ns hold
+  margin and clock-tree clusters of 8 (the Liberty fanout limit). The routed design is then timed in one
+  OpenROAD session a corner, with only that corner's Liberty, the flow's extracted parasitics and a 5% derate
+  (0.95 early, 1.05 late). ``violations`` adds the router's DRC markers and the antenna violations of the final
+  database to the slew, capacitance and fanout violations at both corners.
+
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off applies to a copy of the project, and each must turn a passing row into
+a failing one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Patch (tests/faults)
+     - Slip
+     - Row that must fail
+   * - pass_gate_long.patch
+     - the cell's Q-side pass gate entered 1.3 um long instead of 0.13 um
+     - ``model_bitline_split`` (the model's split at SE)
+   * - write_window_long.patch
+     - the write window built of five long stages instead of three
+     - ``write_end_slow_hot``
+   * - trim_sign_inverted.patch
+     - the search takes the trim's sign from the inverted first decision
+     - ``logic_bench``
+   * - trim_gate_open.patch (sense_amp configuration)
+     - the via between the trim units' gates and the D line left out of the layout
+     - LVS
 
 Crossings
 ---------

@@ -244,7 +244,7 @@ The rail-fed deck began as a copy of the sense-delay bench, and it kept that ben
 bench moved on: the split taken at SE's 50% point instead of 10%, bisection refined only from 40 mV, and no
 repeat of a case that starts with DOUT already at its data. Its 0.353 ns was therefore not measured as the
 product's 0.357 ns was. Both decks now include one file of stimulus and measurement
-(benches/sense_delay_cases.inc) and differ only in the column they instantiate; the rail-fed figure on the
+(benches/sense_cases.inc) and differ only in the column they instantiate; the rail-fed figure on the
 shared procedure is 0.349 ns, and the product's figures are unchanged (0.385 ns extracted at tt).
 
 Noise bench on the old input pair
@@ -255,3 +255,45 @@ that the amplifier does not have while it decides. When the input pair went from
 two fingers, the copy in ``sa_noise`` kept 4/0.25 um, and the row printed 344 uV at ff_hot for a pair that is no
 longer built. The copy now has the cell's sizes (305 uV at ff_hot, 26 December 2026), and a test in
 tests/test_benches.py fails when the two differ.
+
+Model's delay with one trim term for both decisions
+---------------------------------------------------
+
+The first fit of the read model gave the delay one term per unit of trim code for both decisions. Codes load
+one side's D node, so a 1 takes about 0.4 ps longer a code (0.385 ns at TRIM +31 against 0.353 ns at TRIM 0,
+``sense_delay`` at tt), while a 0 is on DOUT 82 ps after SE at every code, because SE pulls DOUT low whatever
+the latch does. Fitted jointly, the term moved every 0 at TRIM +31 and -31 by about 25 ps, some 30% of its
+delay, against the 15% that the model's agreement allows. The model now has a term for each decision
+(``t0_code_one_ns``, ``t0_code_zero_ns``), and the fit gives the 0's term as zero within 1 fs.
+
+Trim steps back at the carry into TRIM4
+---------------------------------------
+
+``make trim-transfer`` bisects the amplifier's trip point at all 63 codes. At tt with the extracted amplifier the
+trip point steps back at the carry from magnitude 15 to 16, by 0.55 mV on the positive side and 0.76 mV on the
+negative side, and the 16-unit group moves the trip point by about 14.7 steps of the lower bits (2.38 mV a code
+up to 15, 1.91 mV above). The schematic shows the same carry (a step back of 1.6 mV on the negative side), so it
+is the circuit's, not the layout's. Its cause has not been isolated yet. A search that ends next to the carry is
+left up to one step plus the step back from its trip point, within the residual budget, and the residual-offset
+row holds at every corner with it. The case is in the design review table (M2).
+
+Logic's port timing
+-------------------
+
+The flow script's first constraints had every input arriving 1 ns after the rising edge and every output needed
+1 ns before the next one. Neither is the read path's timing. DOUT is decided in the access phase and settles
+about 3.6 ns after the rising edge at ss_cold (SE 0.53 ns after the CLK fall, decision 0.56 ns), and the logic's
+outputs set up the next access, so they must settle in the precharge phase, before the CLK fall. The SDC now
+gives DOUT 4.0 ns and the outputs 2.0 ns from the rising edge. The slow corner's setup slack went from 2.73 ns to
+0.28 ns and stays positive.
+
+Model faults that the model did not see
+---------------------------------------
+
+Two slips were tried as the fault that must move a figure of the model before the one now planted. A sense
+window taken from the second stage of the enable chain raised SE before the bitline sinks of the
+characterisation could act, so that bench could not set its splits and the run would end in an error, which a
+fault check does not count. A word-line pull-up entered as 0.2 um instead of 2.0 um delayed the word line by
+0.07 ns at tt and 0.12 ns at ss_cold, and the model's split at SE fell only to 80.6 mV at ss_cold, still within
+the row. The planted fault is a pass gate entered 1.3 um long, which takes the model's split under 80 mV at
+tt and ff_hot (55.4 mV at ff_hot).

@@ -1,6 +1,14 @@
-* Stimulus and measurement of the sense-delay benches, read by benches/sense_delay.sp and
-* benches/sense_delay_railfed.sp: each deck gives the column instance xcol (column 0 with its timing and its
-* amplifier, whose core is the instance xsa.xcore) and includes this file.
+* Stimulus and measurement of the sense-amplifier case benches (sense_delay, sense_delay_railfed and the
+* model's characterisation). The deck gives the column instance xcol (column 0 with its timing and its
+* amplifier, whose core is the instance xsa.xcore) and, in a .control block ahead of this file, the case table:
+*   codes, code_bisect      trim codes in the order run; 1 where the code's trip point is bisected first
+*   case_code               index into codes of each case
+*   case_data               the data value that the case must read
+*   case_ref                1: the split is taken from the code's trip point, 0: from zero
+*   case_margin             split beyond the reference, in volts
+*   case_group              1: a row's case (worst delay, every one must read right), 2: uncancelled, 0: other
+* Each case prints one line "case code=C data=D group=G v_in_mv=V margin_mv=M delay_ns=T" (delay_ns=-1 where
+* DOUT did not switch to the data), and each bisected code "trip code=C trip_mv=V".
 
 * supplies: column, sense amplifier
 VDD vdd 0 {vdd}
@@ -58,7 +66,7 @@ BSINKN blb0 0 I = max(0, v(level)) * v(gate)
 .save v(xcol.se) v(xcol.blm) v(xcol.blbm) v(dout) i(vsa)
 * The stop time lies beyond any run: the control section ends the simulation after the last case. A 20 ps step
 * cap moved no delay by more than 2 ps and no trip point by more than 0.1 mV from a 10 ps run at tt.
-.tran 20p 400n
+.tran 20p 1000n
 
 .control
 * decap nodes, named from the amplifier's instance so that signoff gives them their extracted names
@@ -69,36 +77,21 @@ save v(xcol.$decap_node_p) v(xcol.$decap_node_n)
 let half = $&vddc / 2
 let tenth = $&vddc / 10
 
-* codes in the order run, and the cases at each: the split is taken from the trip point (or from zero at
-* TRIM 0) for the row, and from zero for the uncancelled cases, which no row reads
-let codes = vector(3)
-let codes[0] = 31
-let codes[1] = -31
-let codes[2] = 0
-let case_data = vector(4)
-let case_data[0] = 1
-let case_data[1] = 0
-let case_data[2] = 1
-let case_data[3] = 0
-let case_row = vector(4)
-let case_row[0] = 1
-let case_row[1] = 1
-let case_row[2] = 0
-let case_row[3] = 0
-let trips = vector(3)
-let trips[2] = 0
-
-* The trip point is bracketed by measured splits until the bracket is under 1 mV. At TRIM +31 it lies within
-* 192 mV of zero (eight steps or more). At -31 the search starts within 12 mV of the mirror of +31 (five steps)
-* and covers the whole range if the trip point lies outside.
+* The trip point is bracketed by measured splits until the bracket is under 1 mV. A positive code's trip point
+* lies within 192 mV above zero (eight steps or more). A negative code whose positive twin ran first starts
+* within 12 mV of its mirror (five steps), others search 192 mV below zero, and code 0 searches 64 mV either
+* side. A bracket that misses the trip point is widened once.
 let bisect_steps = 8
 let bisect_reach = 0.192
+let zero_reach = 0.064
 let bisect_width = 0.001
 let extra_steps = 4
 let mirror_steps = 5
 let mirror_reach = 0.012
-let beyond = 0.08
 let set_margin = 0.12
+let code_count = length(codes)
+let case_count = length(case_code)
+let trips = 0 * vector(code_count)
 
 * sink per volt of split on each bitline, a first guess that every cycle of 10 mV or more refines from its own
 * split; a side not yet used takes the other side's value
@@ -119,9 +112,10 @@ let dout_state = 1
 let stop_at = 3.5e-9
 let started = 0
 let cycle = 0
+let case_done = 0 * vector(case_count)
 
 let t = 0
-while t lt 3
+while t lt code_count
   let code = codes[t]
   let magnitude = abs(code)
   let bit0 = (magnitude - 2 * floor(magnitude / 2)) * $&vddc
@@ -137,30 +131,54 @@ while t lt 3
   alter vt4 dc = $&bit4
   alter vt5 dc = $&bit5
 
-  let steps = 0
-  let cases = 2
-  if code ne 0
-    let steps = bisect_steps
-    let cases = 4
+  * this code's cases
+  let cases = 0
+  let j = 0
+  while j lt case_count
+    if case_code[j] eq t
+      let cases = cases + 1
+    end
+    let j = j + 1
   end
+
+  * this code's bracket
+  let steps = 0
   let low = 0
   let high = bisect_reach
   let widened = 1
-  if code lt 0
-    let steps = mirror_steps
-    let low = -trips[0] - mirror_reach
-    let high = -trips[0] + mirror_reach
-    let widened = 0
+  let widen_low = -bisect_reach
+  let widen_high = 0
+  if code_bisect[t]
+    let steps = bisect_steps
+    if code lt 0
+      let low = -bisect_reach
+      let high = 0
+      let j = 0
+      while j lt t
+        if codes[j] eq -code and code_bisect[j]
+          let steps = mirror_steps
+          let low = -trips[j] - mirror_reach
+          let high = -trips[j] + mirror_reach
+          let widened = 0
+        end
+        let j = j + 1
+      end
+    end
+    if code eq 0
+      let low = -zero_reach
+      let high = zero_reach
+      let widened = 0
+      let widen_high = bisect_reach
+    end
   end
   let found_low = 0
   let found_high = 0
   let bisecting = steps gt 0
   let trip = 0
-  let done = 0 * vector(4)
   let finished = 0
   let step = 0
   let guard = 0
-  while finished lt cases and guard lt 40
+  while finished lt cases and guard lt 60
     * pick this cycle's input: a bisection step, then each case after a decision of the other value
     let action = 0
     let pick = -1
@@ -168,8 +186,8 @@ while t lt 3
       let target = (low + high) / 2
     else
       let j = 0
-      while j lt cases
-        if pick lt 0 and done[j] eq 0 and case_data[j] ne dout_state
+      while j lt case_count
+        if pick lt 0 and case_code[j] eq t and case_done[j] eq 0 and case_data[j] ne dout_state
           let pick = j
         end
         let j = j + 1
@@ -177,8 +195,8 @@ while t lt 3
       if pick lt 0
         let action = 2
         let j = 0
-        while j lt cases
-          if pick lt 0 and done[j] eq 0
+        while j lt case_count
+          if pick lt 0 and case_code[j] eq t and case_done[j] eq 0
             let pick = j
           end
           let j = j + 1
@@ -189,10 +207,10 @@ while t lt 3
         end
       else
         let action = 1
-        let reference = trip * case_row[pick]
-        let target = reference - beyond
+        let reference = trip * case_ref[pick]
+        let target = reference - case_margin[pick]
         if case_data[pick] gt 0
-          let target = reference + beyond
+          let target = reference + case_margin[pick]
         end
       end
     end
@@ -261,16 +279,18 @@ while t lt 3
       if step ge steps and bracketed and (high - low) lt bisect_width
         let trip = (low + high) / 2
         let trips[t] = trip
+        let trip_mv = trip * 1000
+        echo "trip code=$&code trip_mv=$&trip_mv"
         let bisecting = 0
       end
       if bisecting and step ge steps and bracketed eq 0 and widened eq 0
         let widened = 1
         let steps = step + bisect_steps
         if found_low eq 0
-          let low = -bisect_reach
+          let low = widen_low
         end
         if found_high eq 0
-          let high = 0
+          let high = widen_high
         end
       end
       if bisecting and step ge steps + extra_steps
@@ -291,17 +311,18 @@ while t lt 3
     end
     if action eq 1
       let data = case_data[pick]
+      let group = case_group[pick]
       let switched = ((dout_at_se gt half) ne data) and (decision eq data)
-      let margin_mv = (split - trip * case_row[pick]) * (2 * data - 1) * 1000
+      let margin_mv = (split - trip * case_ref[pick]) * (2 * data - 1) * 1000
+      let v_in_mv = split * 1000
+      let delay = -1
       if switched
         let t_out = -1
         meas tran t_out when v(dout)=$&half cross=last
         let delay = (t_out - t_se) * 1e9
-        echo "trim $&code data $&data: $&margin_mv mV past the reference, $&delay ns"
-      else
-        echo "trim $&code data $&data: $&margin_mv mV past the reference, DOUT did not switch to the data"
       end
-      if case_row[pick]
+      echo "case code=$&code data=$&data group=$&group v_in_mv=$&v_in_mv margin_mv=$&margin_mv delay_ns=$&delay"
+      if group eq 1
         if switched
           if delay gt worst
             let worst = delay
@@ -330,7 +351,8 @@ while t lt 3
         if abs(idle) gt idle_max
           let idle_max = abs(idle)
         end
-      else
+      end
+      if group eq 2
         if switched
           if delay gt worst_uncancelled
             let worst_uncancelled = delay
@@ -339,7 +361,7 @@ while t lt 3
           let broken_uncancelled = 1
         end
       end
-      let done[pick] = 1
+      let case_done[pick] = 1
       let finished = finished + 1
     end
 
@@ -355,9 +377,23 @@ while t lt 3
   let t = t + 1
 end
 
-* figures: the splits are taken past each case's reference over the row's cases
-let trip_plus_mv = trips[0] * 1000
-let trip_minus_mv = trips[1] * 1000
+* trip points of the largest and the smallest code, and the splits past each row case's reference
+let trip_plus_mv = 0
+let trip_minus_mv = 0
+let code_max = 0
+let code_min = 0
+let t = 0
+while t lt code_count
+  if code_bisect[t] and codes[t] gt code_max
+    let code_max = codes[t]
+    let trip_plus_mv = trips[t] * 1000
+  end
+  if code_bisect[t] and codes[t] lt code_min
+    let code_min = codes[t]
+    let trip_minus_mv = trips[t] * 1000
+  end
+  let t = t + 1
+end
 let split_min_mv = split_min * 1000
 let split_max_mv = split_max * 1000
 let decap_at_se_ratio = decap_min / $&vddc
@@ -381,7 +417,7 @@ else
   echo "t_se_dout_uncancelled_ns = $&worst_uncancelled"
 end
 if broken
-  echo "error: a decision 80 mV past its reference was wrong, so no delay is printed"
+  echo "error: a decision past its reference was wrong, so no delay is printed"
   quit 1
 end
 echo "t_se_dout_ns = $&worst"

@@ -1,0 +1,25 @@
+* Column 0 and probes of the read model's characterisation, read by tuplatch/model_agreement.py, which writes
+* the deck around it: the corner's header and netlist ahead of it, then the case table, benches/sense_cases.inc
+* and benches/model_char_end.inc.
+
+.include $ROOT/netlist/column.spice
+
+* column 0 with the product's amplifier
+xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
++ tuplatch_column
+
+* word-line probe: one driver on the column's WLEN, with a row's four cells and its wire
+xwlp vdd xcol.wlen wlp vdd 0 wl_driver
+xwc0 vdd vdd wlp vdd 0 sram_cell
+xwc1 vdd vdd wlp vdd 0 sram_cell
+xwc2 vdd vdd wlp vdd 0 sram_cell
+xwc3 vdd vdd wlp vdd 0 sram_cell
+CWLP wlp 0 2.5f
+
+* read-current probe: a cell holding 0 on BL, word line on, bitlines held at the supply
+xrc blc blbc vdd vdd 0 sram_cell
+VBLC blc 0 {vdd}
+VBLBC blbc 0 {vdd}
+
+.ic v(xrc.q)=0 v(xrc.qb)={vdd}
+.save v(clk) v(wlp) v(xcol.preb) i(vblc) i(vblbc)

@@ -1,0 +1,27 @@
+# tuplatch_ctrl at 200 MHz
+
+current_design tuplatch_ctrl
+
+set clk_period 5.0
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# Port timing
+# The bench's requests change 1 ns after the rising edge. dout is decided in the access phase: SE rises
+# 0.53 ns after the CLK fall and the latch decides within 0.56 ns at ss_cold, so it settles 3.6 ns after the
+# rising edge; it is given 4.0 ns. Our outputs set the next access, so they must settle within the precharge
+# phase, 0.5 ns ahead of the CLK fall (2.0 ns after the rising edge), and hold until the rising edge, because
+# the word line and the write pulse end before it.
+set inputs [delete_from_list [all_inputs] [get_ports {clk dout}]]
+set_input_delay 1.0 -clock clk $inputs
+set_input_delay 4.0 -clock clk [get_ports dout]
+set_output_delay -max 3.0 -clock clk [all_outputs]
+set_output_delay -min 0.0 -clock clk [all_outputs]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [delete_from_list [all_inputs] [get_ports clk]]
+set_load 0.01 [all_outputs]
+
+# On-chip variation
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
