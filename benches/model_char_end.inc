@@ -6,7 +6,7 @@ meas tran t_clk_fall when v(clk)=$&half fall=last
 meas tran t_se_rise when v(xcol.se)=$&half rise=last
 meas tran t_wl_rise when v(wlp)=$&half rise=last
 meas tran t_split_at when v(xcol.se)=$&tenth rise=last
-* the sink is fully on once PREB has risen past 85% of VDD
+* The sink's gate ramps with PREB from 70% to 100% of VDD; its midpoint is taken as the window's start.
 let on_level = 0.85 * $&vddc
 meas tran t_sink_on when v(xcol.preb)=$&on_level rise=last
 let t_se_ns = (t_se_rise - t_clk_fall) * 1e9

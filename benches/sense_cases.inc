@@ -6,7 +6,8 @@
 *   case_data               the data value that the case must read
 *   case_ref                1: the split is taken from the code's trip point, 0: from zero
 *   case_margin             split beyond the reference, in volts
-*   case_group              1: a row's case (worst delay, every one must read right), 2: uncancelled, 0: other
+*   case_group              1: a row's case (worst delay, every one must read right), 2: uncancelled, other
+*                           values are only printed (the model's fit and sweep cases)
 * Each case prints one line "case code=C data=D group=G v_in_mv=V margin_mv=M delay_ns=T" (delay_ns=-1 where
 * DOUT did not switch to the data), and each bisected code "trip code=C trip_mv=V".
 
@@ -79,8 +80,8 @@ let tenth = $&vddc / 10
 
 * The trip point is bracketed by measured splits until the bracket is under 1 mV. A positive code's trip point
 * lies within 192 mV above zero (eight steps or more). A negative code whose positive twin ran first starts
-* within 12 mV of its mirror (five steps), others search 192 mV below zero, and code 0 searches 64 mV either
-* side. A bracket that misses the trip point is widened once.
+* within 12 mV of its mirror (five steps) and widens to the 192 mV below zero if that misses; other negative
+* codes search those 192 mV. Code 0 searches 64 mV either side and widens to 192 mV.
 let bisect_steps = 8
 let bisect_reach = 0.192
 let zero_reach = 0.064
@@ -106,7 +107,7 @@ let broken = 0
 let broken_uncancelled = 0
 let split_min = 1
 let split_max = 0
-let decap_min = $&vddc
+let decap_min = 10
 let idle_max = 0
 let dout_state = 1
 let stop_at = 3.5e-9
@@ -178,7 +179,7 @@ while t lt code_count
   let finished = 0
   let step = 0
   let guard = 0
-  while finished lt cases and guard lt 60
+  while (finished lt cases or bisecting) and guard lt 60
     * pick this cycle's input: a bisection step, then each case after a decision of the other value
     let action = 0
     let pick = -1
@@ -337,8 +338,14 @@ while t lt code_count
         if margin gt split_max
           let split_max = margin
         end
+        let decap_p = -1
+        let decap_n = -1
         meas tran decap_p find v(xcol.$decap_node_p) at=$&t_se
         meas tran decap_n find v(xcol.$decap_node_n) at=$&t_se
+        if decap_p lt 0 or decap_n lt 0
+          echo "error: no decap voltage at SE in cycle $&cycle"
+          quit 1
+        end
         if decap_p lt decap_min
           let decap_min = decap_p
         end
@@ -370,7 +377,7 @@ while t lt code_count
     let cycle = cycle + 1
     let guard = guard + 1
   end
-  if finished lt cases
+  if finished lt cases or bisecting
     echo "error: the cases at TRIM $&code did not finish"
     quit 1
   end

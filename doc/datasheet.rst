@@ -306,7 +306,7 @@ Rows of the project's own:
      - 2.22
    * - the model's split at SE, nominal cell, mV (``model_agreement``)
      - >= 80
-     - 157 at sf_cold
+     - 131 at sf_cold
    * - the model's SE to DOUT, 80 mV, worst of TRIM 0, +31 and -31, ns (``model_agreement``)
      - <= 1.0
      - 0.548 at ss_cold
@@ -341,10 +341,10 @@ Trim transfer
 The trip point moves by 2.00 mV a code on average on either side at tt. The steps are not equal: about 2.38 mV a
 code up to magnitude 15 and 1.91 mV above, because the 16-unit group moves the trip point by only about 14.7
 steps of the lower bits. At the carry from 15 to 16 the trip point steps back, by 0.55 mV on the positive side
-and 0.76 mV on the negative side (largest step 1.38 LSB). The schematic shows the same (a step back of 1.6 mV on
-the negative side, ``--schematic`` run of the same day). A search that ends next to the carry is left up to one
-step plus the step back from its trip point, and the transistor rows of the residual offset, which include
-that, hold at every corner. The cause is not isolated yet.
+and 0.76 mV on the negative side, a differential nonlinearity of 1.38 LSB. The schematic shows the same (a step back of 1.6 mV on
+the negative side, ``--schematic`` run of the same day). The step back is an overlap, which the search tolerates:
+it still ends within one forward step of the offset, and the transistor rows of the residual offset include it.
+The design notes give its cause and why the drivers stay as they are.
 
 Read model
 ----------
@@ -380,53 +380,53 @@ prints the largest relative difference as ``delay_error_pct``. Parameters fitted
      - sf_cold
      - fs_hot
    * - t_WL, t_SE (ns)
-     - 0.196, 0.334
-     - 0.306, 0.524
-     - 0.146, 0.250
-     - 0.245, 0.420
-     - 0.178, 0.303
+     - 0.223, 0.335
+     - 0.347, 0.524
+     - 0.166, 0.251
+     - 0.275, 0.421
+     - 0.203, 0.304
    * - I_cell (uA), C_BL (fF)
-     - 73.8, 52.5
-     - 40.2, 51.0
-     - 101.9, 53.1
-     - 45.5, 50.9
-     - 94.3, 54.3
+     - 73.8, 51.9
+     - 40.2, 51.3
+     - 101.9, 52.5
+     - 45.5, 51.0
+     - 94.3, 54.1
    * - V_os (mV)
+     - 0.27
+     - 0.41
+     - 0.60
      - 0.28
-     - 0.40
-     - 0.59
-     - 0.28
-     - 0.44
+     - 0.45
    * - LSB positive, negative (mV)
-     - 1.59, 1.57
+     - 1.58, 1.58
      - 1.11, 1.15
-     - 2.26, 2.29
-     - 1.21, 1.21
-     - 2.08, 2.11
+     - 2.25, 2.29
+     - 1.20, 1.21
+     - 2.08, 2.14
    * - t0, tau of a 1 (ps)
-     - 264, 38.0
+     - 264, 38.2
      - 422, 44.5
-     - 193, 37.4
-     - 331, 37.2
-     - 237, 41.5
+     - 195, 37.2
+     - 331, 37.3
+     - 237, 41.6
    * - t0 of a 0 (ps)
-     - 82.4
-     - 137.9
-     - 60.4
-     - 118.5
-     - 67.6
+     - 82.5
+     - 138.0
+     - 60.5
+     - 118.6
+     - 67.7
    * - delay of a 1 per unit code (ps)
-     - 0.43
+     - 0.44
      - 0.34
      - 0.72
-     - 0.49
-     - 0.65
+     - 0.48
+     - 0.66
    * - model's split at SE (mV)
-     - 194
-     - 172
-     - 199
-     - 157
-     - 217
+     - 159
+     - 139
+     - 165
+     - 131
+     - 176
 
 .. figure:: delay_split.png
 
@@ -436,10 +436,10 @@ prints the largest relative difference as ``delay_error_pct``. Parameters fitted
 The model follows the transistors within 4.2% on the row's cases at every corner. Away from 80 mV it is less
 close: the logarithm is straight, while the latch is slower than it at 10 mV (0.72 against 0.63 ns at ss_cold)
 and saturates above 200 mV. The trim is linear on each side, so the model leaves out the step back at the
-carry. Its split at SE is 25 to 35% above the transistors' (``cell_split``: 121 mV at sf_cold against the
-model's 157 mV), because it takes the cell's current with the word line and the bitline at the full supply.
-The model's split and delay are rows of the project's own at every corner, so that a change of the circuits
-that moves them beyond the specification's limits is seen in the model too.
+carry. Its split at SE is about 8% above the transistors' (``cell_split``: 121 mV at sf_cold against the
+model's 131 mV, 165 mV at fs_hot against 176 mV), because it takes the cell's current with the word line and
+the bitline at the full supply. The model's split and delay are rows of the project's own at every corner, so
+that a change of the circuits that moves them beyond the specification's limits is seen in the model too.
 
 Calibration in the model
 ------------------------
@@ -460,19 +460,19 @@ design's sigma of 8 mV no draw reaches the ends of the trim range; a second set 
      - above 3 mV
      - codes at +/-31
    * - tt
-     - 1.59
+     - 1.58
      - 0
-     - 8.98
+     - 9.32
      - 1
      - 1
      - 3, 1
    * - ss_cold
      - 1.15
      - 0
-     - 23.87
+     - 23.84
      - 23
-     - 31
-     - 28, 20
+     - 29
+     - 27, 19
    * - ff_hot
      - 2.29
      - 0
@@ -481,16 +481,16 @@ design's sigma of 8 mV no draw reaches the ends of the trim range; a second set 
      - 0
      - 0, 0
    * - sf_cold
-     - 1.21
+     - 1.20
      - 0
-     - 20.87
+     - 20.95
      - 17
      - 22
-     - 17, 16
+     - 18, 16
    * - fs_hot
-     - 2.11
+     - 2.14
      - 0
-     - 2.11
+     - 2.14
      - 0
      - 0
      - 0, 0

@@ -272,10 +272,17 @@ Trim steps back at the carry into TRIM4
 ``make trim-transfer`` bisects the amplifier's trip point at all 63 codes. At tt with the extracted amplifier the
 trip point steps back at the carry from magnitude 15 to 16, by 0.55 mV on the positive side and 0.76 mV on the
 negative side, and the 16-unit group moves the trip point by about 14.7 steps of the lower bits (2.38 mV a code
-up to 15, 1.91 mV above). The schematic shows the same carry (a step back of 1.6 mV on the negative side), so it
-is the circuit's, not the layout's. Its cause has not been isolated yet. A search that ends next to the carry is
-left up to one step plus the step back from its trip point, within the residual budget, and the residual-offset
-row holds at every corner with it. The case is in the design review table (M2).
+up to 15, 1.91 mV above). The schematic shows the same. Every bit's line is held by a driver of one size, so the
+16-unit line carries sixteen times the channel charge of the 1-unit line through the same device and rises
+further as the D node falls, which takes part of its units' capacitance away. A scratch deck of the schematic
+amplifier at tt showed it: with TRIM4's driver eight times wider, the step from 15 to 16 went from -1.64 mV to
++4.45 mV, and with TRIM3 and TRIM4 two and four times wider it was +3.98 mV against 2.85 mV a code on average.
+
+The drivers are left as they are. A step back is an overlap: the lower bits together reach beyond TRIM4's
+weight, so the successive approximation, which keeps TRIM4 only when the offset lies above its trip point, still
+ends within one forward step of the offset. A step larger than the others would be a gap, and a search that
+ends in it is left that much further off, so the wider drivers would have made the residual worse. The case is
+in the design review table (M2).
 
 Logic's port timing
 -------------------
@@ -295,5 +302,6 @@ window taken from the second stage of the enable chain raised SE before the bitl
 characterisation could act, so that bench could not set its splits and the run would end in an error, which a
 fault check does not count. A word-line pull-up entered as 0.2 um instead of 2.0 um delayed the word line by
 0.07 ns at tt and 0.12 ns at ss_cold, and the model's split at SE fell only to 80.6 mV at ss_cold, still within
-the row. The planted fault is a pass gate entered 1.3 um long, which takes the model's split under 80 mV at
-tt and ff_hot (55.4 mV at ff_hot).
+the row (with the characterisation's first word-line probe, which lacked the load of the fifteen other drivers
+on WLEN). The planted fault is a pass gate entered 1.3 um long, which cuts the cell's read current by about
+half and takes the model's split under 80 mV.

@@ -322,3 +322,74 @@ after the sign-off run, found two benches that had kept copies of parts that the
        the product's 0.357 ns.
      - Both decks include one stimulus and measurement file and differ only in the column: 0.349 ns.
      - ``make railfed``; ``sense_delay`` at tt gives the same 0.385 ns as before.
+
+Cases found in the model, the logic and their benches
+------------------------------------------------------
+
+The read model, its characterisation, the logic's benches and flow and the planted faults were read again in
+full after they first ran (the model and its fit, the case engine against the file that it replaced, the logic's
+testbenches and runner, the flow script, configuration and constraints, the fault patches, the new sign-off
+entries and make targets; the trim-transfer deck, the plot scripts, their tests and the documents were not part
+of that reading). The first two rows below came from the runs themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - breaks the model's agreement
+     - One per-code delay term for both decisions moved every 0 at TRIM +31 and -31 by about 25 ps, some 30% of
+       its 82 ps, because SE pulls DOUT low whatever the code.
+     - A per-code term for each decision; the 0's fits to zero.
+     - Row ``model_agreement`` at every corner; tests/test_model_fit.py.
+   * - M2
+     - none on the rows; costs linearity
+     - The trip point steps back at the carry from magnitude 15 to 16 (0.55 and 0.76 mV at tt, extracted),
+       because TRIM4's line bounces under sixteen units' charge through a driver of the common size.
+     - None: the step back is an overlap, which the search tolerates; wider drivers for TRIM3 and TRIM4 turned it
+       into a step of 1.4 LSB, a gap (scratch deck, schematic, tt).
+     - ``make trim-transfer``; rows ``residual_offset`` at every corner.
+   * - M3
+     - voids the logic's setup slack
+     - The flow's first constraints had DOUT arriving 1 ns after the rising edge and the outputs due 1 ns before
+       the next one; DOUT settles 3.6 ns after the edge at ss_cold and the outputs must settle before the CLK fall.
+     - DOUT at 4.0 ns, outputs due at 2.0 ns: setup slack 0.28 ns at the slow corner instead of 2.73 ns.
+     - Rows ``logic_setup_slow`` and ``logic_setup_fast``.
+   * - M4
+     - makes the model's split optimistic
+     - The characterisation's word-line probe hung one driver on the column's WLEN, where the read path has
+       sixteen: the word line rose 27 ps early at tt and 40 ps early at ss_cold, and the model's split at SE read
+       194 mV at tt instead of about 158 mV.
+     - The fifteen other drivers on WLEN; parameters fitted again.
+     - Row ``model_bitline_split``; model/params.
+   * - M5
+     - lets a bad fit pass
+     - A characterisation case read wrong printed ``delay_ns=-1``, and the fit left it out without a word, so a
+       slow case at 20 mV could drop out of the fit and bias tau low.
+     - The fit fails on any fit case read wrong.
+     - tests/test_model_fit.py.
+   * - M6
+     - voids a printed figure
+     - The model's characterisation wrote its own deck, so the decap nodes kept their schematic names on the
+       extracted amplifier; the measurement failed twelve times a run, the script did not read ngspice's
+       ``Error:`` lines, and ``decap_at_se_ratio`` printed 1 from its starting value.
+     - The script names the nodes from the netlist and fails on any error or failed measurement; the engine fails
+       on a missing decap voltage and starts its minimum above any supply (1.0014 at tt).
+     - tests/test_model_agreement.py; ``sense_delay`` and ``model_agreement``.
+   * - M7
+     - misleads a reader
+     - The case engine's comments claimed every missed bracket is widened and named no group beyond 2, and a
+       code bisected with no cases was never bisected.
+     - Comments say what the engine does; a code is run while it is being bisected.
+     - ``sense_delay`` figures unchanged at tt.
+   * - M8
+     - leaves a model path unchecked
+     - The model's dip of a held 1 (a 1 read after a 1) had no test, because the delay bench always sets DOUT to
+       the other value before a case.
+     - A test of two 1s in a row checks the dip and the rise against the equations.
+     - tests/test_logic.py (tests/cases/model/tb_dip.sv).

@@ -214,3 +214,24 @@ def test_model_rejects_bad_parameter_files(tmp_path, change):
 def test_model_without_parameter_file_fails(tmp_path):
     result = sense_delay(tmp_path, tmp_path / "absent.txt", "0 10\n")
     assert result.returncode != 0
+
+
+def test_model_dips_a_held_one(tmp_path):
+    # a 1 after a 1: DOUT falls as SE pulls it low, then rises with the new decision
+    params = tmp_path / "params.txt"
+    params.write_text(PARAMS_TEXT)
+    image = tmp_path / "dip.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "tuplatch_model.sv"),
+                    str(ROOT / "tests" / "cases" / "model" / "tb_dip.sv")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], capture_output=True, text=True,
+                            timeout=60, check=True)
+    edges = [(line.split()[1], float(line.split()[3])) for line in result.stdout.splitlines()
+             if line.startswith("dout ")]
+    p = read_parameters(params)
+    rise = p["t0_one_ns"] + p["tau_one_ns"] * math.log(p["v_swing_mv"] / (80.0 - p["v_os_mv"]))
+    low = p["t0_zero_ns"]
+    # SE rises at 1 ns and at 5 ns
+    assert [value for value, _ in edges] == ["0", "1", "0", "1"]
+    assert edges[1][1] == pytest.approx(1 + rise, abs=0.002)
+    assert edges[2][1] == pytest.approx(5 + low, abs=0.002)
+    assert edges[3][1] == pytest.approx(5 + rise, abs=0.002)

@@ -184,3 +184,11 @@ def test_split_at_se_known_answer():
     assert model_fit.split_at_se_mv(params) == pytest.approx(120.0)
     params.update(t_se_ns=0.12, t_wl_ns=0.72)
     assert model_fit.split_at_se_mv(params) == pytest.approx(-120.0)
+
+
+def test_fit_fails_on_a_case_read_wrong():
+    trips = {0: 0.0, 31: 40.0, -31: -40.0}
+    cases = synthetic(trips)
+    cases[0] = Case(cases[0].code, cases[0].data, 0, cases[0].v_in_mv, -1.0)
+    with pytest.raises(ValueError):
+        model_fit.fit_delays(cases, trips, SWING)

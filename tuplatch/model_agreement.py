@@ -7,6 +7,7 @@ drawn), as in the sense-delay bench.
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -68,15 +69,29 @@ def inline(name):
     return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
 
 
+def decap_nodes(netlist_text):
+    """The amplifier's decap nodes as the engine names them: flattened into the core's name where extracted."""
+    text = netlist_text.lower()
+    if "xcore_cdp" in text and "xcore_cdn" in text:
+        return "xsa.xcore_cdp", "xsa.xcore_cdn"
+    if re.search(r"^\s*xcd[pn]\s+cd[pn]\s", text, re.MULTILINE):
+        return "xsa.xcore.cdp", "xsa.xcore.cdn"
+    raise SystemExit("error: the netlist has neither the schematic's nor the extracted decap nodes")
+
+
 def write_deck(path, header, netlist, corner, sweep):
     codes, cases = case_table(sweep)
+    node_p, node_n = decap_nodes(Path(netlist).read_text())
+    engine = inline("benches/sense_cases.inc")
+    engine = engine.replace("set decap_node_p = xsa.xcore.cdp", f"set decap_node_p = {node_p}")
+    engine = engine.replace("set decap_node_n = xsa.xcore.cdn", f"set decap_node_n = {node_n}")
     parts = [
         f"tuplatch read model characterisation at {corner}\n",
         f".include {header}\n",
         f".include {netlist}\n",
         inline("benches/model_char.inc"),
         table_block(codes, cases),
-        inline("benches/sense_cases.inc"),
+        engine,
         inline("benches/model_char_end.inc"),
         ".end\n",
     ]
@@ -98,8 +113,8 @@ def characterise(work, corner, sweep):
     write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner, sweep)
     text = run(["ngspice", "-b", str(deck)], work / "model_char.log", work)
     for line in text.splitlines():
-        if line.startswith("error:"):
-            raise SystemExit(f"characterisation failed: {line}")
+        if line.lower().lstrip().startswith("error") or "failed!" in line:
+            raise SystemExit(f"error: the characterisation failed: {line.strip()}")
     return model_fit.parse_transistor_log(text)
 
 
@@ -143,8 +158,11 @@ def run_model(work, params_file, cases):
 
 
 def write_sweep(path, cases):
-    path.write_text("".join(f"case code={c.code} v_in_mv={c.v_in_mv:.6g} decision={c.data} "
-                            f"delay_ns={c.delay_ns:.6g}\n" for c in cases))
+    """Transistor cases for the plot; a case read wrong keeps the data applied, with delay_ns=-1."""
+    lines = ["# the data applied as decision; delay_ns=-1 where DOUT did not switch to it\n"]
+    lines += [f"case code={c.code} v_in_mv={c.v_in_mv:.6g} decision={c.data} delay_ns={c.delay_ns:.6g}\n"
+              for c in cases]
+    path.write_text("".join(lines))
 
 
 def main(argv=None):

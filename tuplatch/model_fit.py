@@ -158,8 +158,10 @@ def fit_delays(cases, trips, v_swing_mv):
         rows = []
         values = []
         for case in cases:
-            if case.group != 0 or case.data != data or case.delay_ns <= 0:
+            if case.group != 0 or case.data != data:
                 continue
+            if case.delay_ns <= 0:
+                raise ValueError(f"a fit case was read wrong: {case}")
             if case.code not in trips:
                 raise ValueError(f"no trip point for code {case.code}")
             v_eff = case.v_in_mv - trips[case.code]
