@@ -81,8 +81,8 @@ trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises
 Timing
 ------
 
-Times from the CLK fall, on the schematic (the amplifier extracted), from ``timing_phases`` and the read
-model's characterisation in the sign-off corners:
+Times from the CLK fall, on the schematic with the amplifier extracted, from the read model's
+characterisation (``make model-params``, 26 December 2026) and ``sense_delay`` in the sign-off corners:
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +93,11 @@ model's characterisation in the sign-off corners:
      - slowest
      - limit or budget
    * - CLK fall to word line 50%
-     - 0.20 ns
-     - 0.31 ns (ss_cold)
+     - 0.22 ns
+     - 0.35 ns (ss_cold)
      - 0.35 ns
    * - CLK fall to SE 50%
-     - 0.33 ns
+     - 0.34 ns
      - 0.52 ns (ss_cold)
      - split of 80 mV or more at SE
    * - SE to DOUT, 80 mV, 10 fF
@@ -254,11 +254,11 @@ Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_c
      -
    * - model's SE to DOUT against the transistors', largest difference, % (``model_agreement``)
      - <= 15
-     - 4.06
-     - 4.14
-     - 1.99
-     - 3.55
-     - 2.50
+     - 3.93
+     - 4.13
+     - 2.08
+     - 3.53
+     - 2.42
 
 In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
 calibrated part reaches those codes only against an offset of its own; it lands between 79.4 and 80.3 mV past
@@ -306,7 +306,7 @@ Rows of the project's own:
      - 2.22
    * - the model's split at SE, nominal cell, mV (``model_agreement``)
      - >= 80
-     - 131 at sf_cold
+     - 130.7 at sf_cold
    * - the model's SE to DOUT, 80 mV, worst of TRIM 0, +31 and -31, ns (``model_agreement``)
      - <= 1.0
      - 0.548 at ss_cold
@@ -327,8 +327,8 @@ Decaps against the rail
 ``make railfed`` runs the same amplifier with its latch fed from the rail (decap charge switches held on) on the
 ``sense_delay`` procedure at tt on the schematic (both decks include the same stimulus and measurement): 0.349 ns
 from SE to DOUT, against 0.357 ns for the product amplifier on the schematic (``signoff sim ... sense_delay
---corner tt --schematic``) and 0.385 ns extracted, all three runs of 26 December 2026. The decaps keep the decision's charge off the supply, which is their purpose; they do not
-make the latch faster.
+--corner tt --schematic``) and 0.385 ns extracted, all three runs of 26 December 2026. The decaps keep the
+decision's charge off the supply, which is their purpose; they do not make the latch faster.
 
 Trim transfer
 -------------
@@ -339,12 +339,12 @@ Trim transfer
    trim-transfer``: a ``trim_transfer`` run of 26 December 2026, 8 minutes on one core).
 
 The trip point moves by 2.00 mV a code on average on either side at tt. The steps are not equal: about 2.38 mV a
-code up to magnitude 15 and 1.91 mV above, because the 16-unit group moves the trip point by only about 14.7
-steps of the lower bits. At the carry from 15 to 16 the trip point steps back, by 0.55 mV on the positive side
-and 0.76 mV on the negative side, a differential nonlinearity of 1.38 LSB. The schematic shows the same (a step back of 1.6 mV on
-the negative side, ``--schematic`` run of the same day). The step back is an overlap, which the search tolerates:
-it still ends within one forward step of the offset, and the transistor rows of the residual offset include it.
-The design notes give its cause and why the drivers stay as they are.
+code up to magnitude 15 and 1.91 mV above, because the 16-unit group moves the trip point by only about 14.7 steps
+of the lower bits. At the carry from 15 to 16 the trip point steps back, by 0.55 mV on the positive side and 0.76
+mV on the negative side, a differential nonlinearity of 1.38 LSB. The schematic shows the same (a step back of 1.6
+mV on the negative side, ``--schematic`` run of the same day). The step back is an overlap, which the search
+tolerates: it still ends within one forward step of the offset, and the transistor rows of the residual offset
+include it. The design notes give its cause and why the drivers stay as they are.
 
 Read model
 ----------
@@ -366,7 +366,8 @@ point at TRIM 0 and at 40 and 160 mV at TRIM +31 and -31, and measures the clock
 times, a cell's read current and the bitline capacitance that the bench's sink discharges. It fits the model
 by least squares, runs the model in Icarus on the inputs of the sense-delay row's cases (80 mV from zero at
 TRIM 0, from the trip point at +31 and -31), simulates the transistors on the same cases in the same run and
-prints the largest relative difference as ``delay_error_pct``. Parameters fitted by ``make model-params``
+prints the largest relative difference as ``delay_error_pct``. The trim's steps come from the same trip points,
+so at TRIM +31 and -31 the comparison is one of the delay law alone. Parameters fitted by ``make model-params``
 (``model_sweep`` at the five corners, 26 December 2026):
 
 .. list-table::
@@ -444,9 +445,9 @@ that a change of the circuits that moves them beyond the specification's limits 
 Calibration in the model
 ------------------------
 
-``make records`` calibrates the model with the logic (tuplatch_ctrl, Icarus) against 2,000 drawn offsets a
-corner, with the committed parameters, and records the residual |V_eff| at zero input and the codes. With the
-design's sigma of 8 mV no draw reaches the ends of the trim range; a second set with 16 mV does.
+``make records`` calibrates the model with the logic (tuplatch_ctrl, Icarus) against 2,000 drawn offsets a corner,
+with the committed parameters, and records the residual, the magnitude of V_eff at zero input, and the codes. With
+the design's sigma of 8 mV no draw reaches the ends of the trim range; a second set with 16 mV does.
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +645,8 @@ Run times
 ---------
 
 Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026 (each run's wall time with one ngspice thread, eight runs at a time on eight cores):
+26 December 2026 (each run's wall time with one ngspice thread, eight runs at a time on eight cores; the flow
+runs OpenROAD on two threads):
 
 .. list-table::
    :header-rows: 1
@@ -656,50 +658,63 @@ Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml``
      - What it simulates
    * - ``residual_offset``
      - 80
-     - 3449
+     - 3201
      - one search after reset, then the input bisected from READY (16 samples a corner)
    * - ``checkerboard``
      - 5
-     - 1571
+     - 1488
      - reset, calibration, 64 writes and 64 reads of the whole read path
+   * - ``model_agreement``
+     - 5
+     - 603
+     - the model's characterisation: trip points at TRIM 0, +31 and -31, 22 decisions, then the model in Icarus
    * - ``sa_offset``
      - 48
-     - 649
+     - 577
      - the amplifier's untrimmed offset, 16 samples at three corners
    * - ``cell_split``
      - 37
-     - 392
+     - 326
      - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
      - 5
-     - 276
+     - 253
      - trip points at TRIM +31 and -31, then ten decisions
    * - ``trim_range``
      - 5
-     - 226
+     - 211
      - input bisected at TRIM +31, 0 and -31
    * - ``sa_hysteresis``
      - 5
-     - 152
+     - 154
      - trip point after a 1 and after a 0
    * - ``read_energy``
      - 1
-     - 76
+     - 69
      - calibration, then 8 reads of mixed data
+   * - ``logic_flow``
+     - 1
+     - 52
+     - the logic through the stock flow, then timed at the slow and fast corners
    * - ``calibration``
      - 1
-     - 44
+     - 42
      - column and amplifier with the logic, reset to READY
-   * - ``timing_phases``, ``sa_noise``
-     - 6
+   * - ``timing_phases``, ``sa_noise``, ``logic_bench``, ``logic_reset``
+     - 8
      - 14
-     - the write window at slow and hot, the noise estimate
+     - the write window at slow and hot, the noise estimate, the logic's Icarus benches (under a second each)
+   * - planted faults
+     - 7
+     - 646
+     - ``model_agreement`` at five corners, ``timing_phases`` and ``logic_bench`` on the patched copies
    * - sum
-     - 193
-     - 6850
+     - 208
+     - 7636
      -
 
-That ``.ci/run`` took 902 s of wall time on eight cores, of which 869 s were the rows of
-``signoff/tuplatch.toml`` and 18 s those of ``signoff/sense_amp.toml``. The sum, 6850 s, is within the
-10,000 s budget of simulation CPU; on two cores the rows would take about 6850 / 2 = 57 min, and the longest
-single run is a ``checkerboard`` run of 326 s.
+That ``.ci/run`` took 1303 s of wall time on eight cores, of which 886 s were the rows of
+``signoff/tuplatch.toml``, 385 s its planted faults and 16 s the rows of ``signoff/sense_amp.toml`` (77 s of
+simulation). Both configurations end ``SIGNOFF PASS``. The sum of 7713 s with the sense amplifier's own runs is
+within the 10,000 s budget of simulation CPU; on two cores the sign-off would take about 7713 / 2 = 64 min, and
+the longest single run is a ``checkerboard`` run of 304 s.

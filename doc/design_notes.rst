@@ -304,4 +304,5 @@ fault check does not count. A word-line pull-up entered as 0.2 um instead of 2.0
 0.07 ns at tt and 0.12 ns at ss_cold, and the model's split at SE fell only to 80.6 mV at ss_cold, still within
 the row (with the characterisation's first word-line probe, which lacked the load of the fifteen other drivers
 on WLEN). The planted fault is a pass gate entered 1.3 um long, which cuts the cell's read current by about
-half and takes the model's split under 80 mV.
+half and takes the model's split to between 44 and 74 mV at the five corners (the fault check of the CI run
+of 26 December 2026).
