@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN_DIR = ROOT / "flow" / "tuplatch_ctrl"
 CONFIG = DESIGN_DIR / "config.mk"
 SDC = DESIGN_DIR / "constraint.sdc"
+LAYOUT_TCL = ROOT / "flow" / "layout_checks.tcl"
+TIMING_TCL = ROOT / "flow" / "timing_corner.tcl"
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tuplatch_ctrl"
@@ -26,86 +28,6 @@ ALL_TAGS = ("slow_1p08V_125C", "typ_1p20V_25C", "fast_1p32V_m40C")
 FLOW_MINUTES = 15
 SESSION_MINUTES = 5
 END_MARK = "end of report"
-
-# Metal1 to Metal5 on the cells' grid, top metals as the platform has them
-MAKE_TRACKS = """\
-make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
-"""
-
-# Router's DRC and antennas on the final database, and the size without fill
-LAYOUT_TCL = """\
-read_db $::env(LOGIC_FLOW_ODB)
-set block [ord::get_db_block]
-
-drt::check_drc -output_file $::env(LOGIC_FLOW_DRC)
-set markers [[$block findMarkerCategory DRC] getMarkerCount]
-set antennas [check_antennas -report_file $::env(LOGIC_FLOW_ANTENNA)]
-
-set cells 0
-set area 0
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  if {[$master isFiller]} continue
-  incr cells
-  set area [expr {$area + [$master getWidth] * [$master getHeight]}]
-}
-set area [expr {$area / double([$block getDbUnitsPerMicron]) ** 2}]
-
-sta::redirect_file_begin $::env(LOGIC_FLOW_REPORT)
-puts "route_drc_violations $markers"
-puts "antenna_violations $antennas"
-puts "cells $cells"
-puts [format "cell_area_um2 %.2f" $area]
-puts "end of report"
-sta::redirect_file_end
-"""
-
-# One corner's Liberty, the committed SDC and propagated clocks. The parasitics are the flow's own OpenRCX
-# extraction (6_final.spef, from the platform's single set of rules), read at both corners.
-TIMING_TCL = """\
-foreach lib $::env(LOGIC_FLOW_LIBS) {
-  read_liberty $lib
-}
-read_db $::env(LOGIC_FLOW_ODB)
-read_sdc $::env(LOGIC_FLOW_SDC)
-set_propagated_clock [all_clocks]
-
-# The SDC sets these too; they are repeated so that the figures never depend on it
-set_timing_derate -early -cell_delay 0.95
-set_timing_derate -late -cell_delay 1.05
-set_timing_derate -early -net_delay 0.95
-set_timing_derate -late -net_delay 1.05
-
-read_spef $::env(LOGIC_FLOW_SPEF)
-
-sta::redirect_file_begin $::env(LOGIC_FLOW_REPORT)
-puts "corner $::env(LOGIC_FLOW_CORNER)"
-foreach lib [get_libs *] {
-  puts "library [get_name $lib]"
-}
-report_parasitic_annotation -report_unannotated
-report_checks -path_delay max -format end -group_path_count 10000 -digits 4
-report_checks -path_delay min -format end -group_path_count 10000 -digits 4
-report_worst_slack -max -digits 4
-report_worst_slack -min -digits 4
-
-# The counts crash openroad unless a limit report has run first
-report_check_types -max_slew -max_capacitance -max_fanout -violators
-puts "max_slew_violations [sta::max_slew_violation_count]"
-puts "max_capacitance_violations [sta::max_capacitance_violation_count]"
-puts "max_fanout_violations [sta::max_fanout_violation_count]"
-
-report_checks -path_delay max -digits 4 -fields {slew cap fanout}
-report_checks -path_delay min -digits 4 -fields {slew cap fanout}
-puts "end of report"
-sta::redirect_file_end
-"""
 
 
 class FlowError(Exception):
@@ -340,7 +262,6 @@ def main():
         shutil.rmtree(work / folder / PLATFORM / DESIGN / VARIANT, ignore_errors=True)
     shutil.rmtree(own, ignore_errors=True)
     own.mkdir(parents=True)
-    (work / "make_tracks.tcl").write_text(MAKE_TRACKS)
 
     # yosys-abc hangs with a long TMPDIR
     env = dict(os.environ, TMPDIR="/tmp")
@@ -361,15 +282,13 @@ def main():
     lists = parse_make_lists(read(own / "libraries.log"), ("SLOW_LIB_FILES", "FAST_LIB_FILES"))
 
     # Layout checks
-    (own / "layout.tcl").write_text(LAYOUT_TCL)
     session = dict(env, LOGIC_FLOW_ODB=str(odb), LOGIC_FLOW_DRC=str(own / "route_drc.rpt"),
                    LOGIC_FLOW_ANTENNA=str(own / "antenna.rpt"), LOGIC_FLOW_REPORT=str(own / "layout.rpt"))
-    run(["openroad", "-no_init", "-no_splash", "-exit", str(own / "layout.tcl")], own / "layout.log",
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(LAYOUT_TCL)], own / "layout.log",
         own, session, SESSION_MINUTES)
     layout = parse_layout(read(own / "layout.rpt"), read(own / "route_drc.rpt"))
 
     # Timing, one corner a session
-    (own / "timing.tcl").write_text(TIMING_TCL)
     timing = {}
     for corner in ("slow", "fast"):
         libraries = lists[f"{corner.upper()}_LIB_FILES"]
@@ -380,7 +299,7 @@ def main():
         session = dict(env, LOGIC_FLOW_ODB=str(odb), LOGIC_FLOW_SPEF=str(spef), LOGIC_FLOW_SDC=str(SDC),
                        LOGIC_FLOW_LIBS=" ".join(libraries), LOGIC_FLOW_CORNER=corner,
                        LOGIC_FLOW_REPORT=str(report))
-        run(["openroad", "-no_init", "-no_splash", "-exit", str(own / "timing.tcl")],
+        run(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING_TCL)],
             own / f"timing_{corner}.log", own, session, SESSION_MINUTES)
         timing[corner] = parse_timing(read(report), corner)
 

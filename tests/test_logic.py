@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tuplatch import logic
+from tuplatch import icarus, logic
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,7 +81,7 @@ def test_report_without_checks_fails():
 
 def test_missing_simulator_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
+    monkeypatch.setattr(icarus.shutil, "which", lambda tool: None)
     assert logic.main(["reset"]) == 1
     assert "not found" in capsys.readouterr().err
 

@@ -5,14 +5,13 @@ Builds and runs in $SIGNOFF_DIR, or build/logic when that is unset, and prints t
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from tuplatch import icarus
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PARAMS = "model/params/tt.txt"
-COMPILE_TIMEOUT_S = 300
 RUN_TIMEOUT_S = 900
 
 BENCHES = {
@@ -56,34 +55,15 @@ def parse_report(text, names):
 
 def run(kind, work, params):
     bench = BENCHES[kind]
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise LogicError(f"{tool} not found")
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / f"{bench['top']}.vvp"
-
-    build = [
-        "iverilog", "-g2012", "-Wall", "-s", bench["top"], "-o", str(image),
-        *(str(ROOT / source) for source in bench["sources"]),
-    ]
-    simulate = ["vvp", "-n", str(image)]
-    if bench["model"]:
-        simulate.append(f"+params={params}")
+    plusargs = [f"+params={params}"] if bench["model"] else []
     try:
-        built = subprocess.run(build, cwd=ROOT, capture_output=True, text=True, timeout=COMPILE_TIMEOUT_S)
-        sys.stderr.write(built.stdout + built.stderr)
-        if built.returncode != 0:
-            raise LogicError(f"iverilog failed with exit code {built.returncode}")
-        result = subprocess.run(simulate, cwd=ROOT, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise LogicError(f"{error.cmd[0]} timed out after {error.timeout} s") from error
+        output = icarus.simulate(bench["top"], bench["sources"], work, plusargs, RUN_TIMEOUT_S)
+    except icarus.IcarusError as error:
+        raise LogicError(str(error)) from error
 
-    # The simulator's own lines go to stderr and a log, so that each figure is printed once on stdout
-    (work / f"{bench['top']}.log").write_text(result.stdout + result.stderr)
-    sys.stderr.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise LogicError(f"vvp failed with exit code {result.returncode}")
-    return parse_report(result.stdout, bench["figures"])
+    # The simulator's own lines go to stderr and the log, so that each figure is printed once on stdout
+    sys.stderr.write(output)
+    return parse_report(output, bench["figures"])
 
 
 def main(arguments):

@@ -8,12 +8,11 @@ drawn), as in the sense-delay bench.
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from tuplatch import model_fit
+from tuplatch import icarus, model_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -144,16 +143,13 @@ def fit(cases, trips, figures):
 
 
 def run_model(work, params_file, cases):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise SystemExit(f"error: {tool} is not on PATH")
     cases_file = work / "model_cases.txt"
     cases_file.write_text("".join(f"{c.code} {c.v_in_mv:.6g}\n" for c in cases))
-    binary = work / "tb_sense_delay.vvp"
-    run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/tuplatch_model.sv"),
-         str(ROOT / "model/tb_sense_delay.sv")], work / "model_build.log", work)
-    text = run(["vvp", "-n", str(binary), f"+params={params_file}", f"+cases={cases_file}"],
-               work / "model_run.log", work)
+    try:
+        text = icarus.simulate("tb_sense_delay", ["model/tuplatch_model.sv", "model/tb_sense_delay.sv"], work,
+                               [f"+params={params_file}", f"+cases={cases_file}"])
+    except icarus.IcarusError as error:
+        raise SystemExit(f"error: the model's delay bench failed: {error}") from error
     return model_fit.parse_model_output(text)
 
 

@@ -5,12 +5,11 @@ Writes OUTDIR/records.csv (draw, offset_mv, code, residual_mv) and prints a summ
 import argparse
 import csv
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from tuplatch import icarus
+
 SOURCES = ["rtl/tuplatch_ctrl.sv", "model/tuplatch_model.sv", "model/tb_records.sv"]
 RUN_TIMEOUT_S = 600
 
@@ -64,24 +63,11 @@ def summary(records):
 
 
 def simulate(params, work, draws, sigma_mv, seed):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RecordError(f"{tool} not found")
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "tb_records.vvp"
-    build = ["iverilog", "-g2012", "-Wall", "-s", "tb_records", "-o", str(image), *(str(ROOT / s) for s in SOURCES)]
-    run = ["vvp", "-n", str(image), f"+params={params}", f"+draws={draws}", f"+sigma_mv={sigma_mv}", f"+seed={seed}"]
+    plusargs = [f"+params={params}", f"+draws={draws}", f"+sigma_mv={sigma_mv}", f"+seed={seed}"]
     try:
-        built = subprocess.run(build, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-        if built.returncode != 0:
-            raise RecordError(f"iverilog failed:\n{built.stdout}{built.stderr}")
-        result = subprocess.run(run, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise RecordError(f"{error.cmd[0]} timed out after {error.timeout} s") from error
-    (work / "tb_records.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RecordError(f"vvp failed with exit code {result.returncode}:\n{result.stdout[-2000:]}{result.stderr}")
-    return result.stdout
+        return icarus.simulate("tb_records", SOURCES, work, plusargs, RUN_TIMEOUT_S)
+    except icarus.IcarusError as error:
+        raise RecordError(str(error)) from error
 
 
 def main(arguments):

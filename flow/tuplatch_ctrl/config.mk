@@ -25,9 +25,9 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks miss the cells' grid, so logic_flow.py writes tracks on it into WORK_HOME. FASTROUTE_TCL
-# is emptied so that the flow applies ROUTING_LAYER_ADJUSTMENT in place of the platform's 0.05.
-export MAKE_TRACKS              ?= $(WORK_HOME)/make_tracks.tcl
+# The platform's tracks miss the cells' grid, so the design has tracks of its own. FASTROUTE_TCL is emptied so
+# that the flow applies ROUTING_LAYER_ADJUSTMENT in place of the platform's 0.05.
+export MAKE_TRACKS              = $(LOGIC_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL            =
 export ROUTING_LAYER_ADJUSTMENT = 0.3
 
