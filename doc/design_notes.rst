@@ -266,6 +266,17 @@ the latch does. Fitted jointly, the term moved every 0 at TRIM +31 and -31 by ab
 delay, against the 15% that the model's agreement allows. The model now has a term for each decision
 (``t0_code_one_ns``, ``t0_code_zero_ns``), and the fit gives the 0's term as zero within 1 fs.
 
+Model's word line without its load
+----------------------------------
+
+The model's characterisation first hung one word-line driver on the column's WLEN to time the word line, where
+the read path hangs sixteen. The word line rose 27 ps early at tt and 40 ps early at ss_cold, and the model's
+split at SE read 194 mV at tt, where the fitted model now gives 158 mV against 145 mV for the transistors'
+nominal cell (``cell_split``). The probe now carries the fifteen unselected drivers as well, and the parameters
+were fitted again. In the same deck the decap probe kept the schematic's node names on the extracted amplifier,
+so its measurement failed in every cycle while the figure read 1 from its starting value; the script now names
+the nodes from the netlist and stops on any failed measurement.
+
 Trim steps back at the carry into TRIM4
 ---------------------------------------
 
