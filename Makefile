@@ -131,8 +131,8 @@ CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,tt_rc_wcs,tt
 CROSSING_BENCHES := cell_read cell_snm cell_disturb write precharge cell_load wl timing_phases trim_range sa_hysteresis
 .PHONY: crossings
 crossings: all
-	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
-	  --out build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j 2 --out build/crossings
 
 # Every configuration, as CI runs it
 signoff: all

@@ -172,5 +172,6 @@ else
 end
 echo "offset_mv = $&offset_mv"
 echo "input_below_vdd_mv = $&below_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -37,5 +37,6 @@ let snm_hold_mv = 1e3*(hold_left - hold_right - abs(hold_left + hold_right))/2
 let snm_read_mv = 1e3*(read_left - read_right - abs(read_left + read_right))/2
 echo "snm_hold_mv = $&snm_hold_mv"
 echo "snm_read_mv = $&snm_read_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -156,5 +156,6 @@ echo "split_mv = $&split_mv"
 echo "split_end_mv = $&split_end_mv"
 echo "t_wl_ns = $&t_wl_ns"
 echo "t_se_ns = $&t_se_ns"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

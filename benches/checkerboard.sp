@@ -23,5 +23,6 @@ let se = v(xtop.se)
 let blm = v(xtop.blm)
 let blbm = v(xtop.blbm)
 wrdata checkerboard.dat clk se dout blm blbm
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

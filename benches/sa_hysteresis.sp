@@ -77,5 +77,6 @@ let dead_band_mv = abs(trip[0] - trip[1])
 echo "trip_after_0_mv = $&trip_after_0_mv"
 echo "trip_after_1_mv = $&trip_after_1_mv"
 echo "dead_band_mv = $&dead_band_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -32,5 +32,6 @@ let density_nv_est = density * 1e9
 let noise_in_uv_est = density * sqrt(1 / (2 * 0.2e-9)) * 1e6
 echo "density_nv_est = $&density_nv_est"
 echo "noise_in_uv_est = $&noise_in_uv_est"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

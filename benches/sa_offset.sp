@@ -70,5 +70,6 @@ if lo gt 0.0475
   let offset_mv = 48
 end
 echo "offset_mv = $&offset_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

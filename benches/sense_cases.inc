@@ -428,4 +428,5 @@ if broken
   quit 1
 end
 echo "t_se_dout_ns = $&worst"
+shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -88,5 +88,6 @@ echo "trip_plus_mv = $&trip_plus_mv"
 echo "trip_minus_mv = $&trip_minus_mv"
 echo "range_mv = $&range_mv"
 echo "lsb_mv = $&lsb_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -305,6 +306,10 @@ def main():
 
     for name, value in figures(layout, timing["slow"], timing["fast"]).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+    # this script's own CPU and that of the tools it waited for
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.2f}")
     print(f"logic_flow: {layout['cells']} cells, {layout['cell_area_um2']:.1f} um2 without fill, "
           f"flow {flow_seconds:.0f} s, all {time.monotonic() - started:.0f} s, reports in {own}",
           file=sys.stderr)

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from tuplatch import icarus
+from tuplatch import cpu_report, icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_PARAMS = "model/params/tt.txt"
@@ -84,6 +84,7 @@ def main(arguments):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {cpu_report.own_cpu_s():.2f}")
     return 0
 
 

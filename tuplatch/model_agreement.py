@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tuplatch import icarus, model_fit
+from tuplatch import cpu_report, icarus, model_fit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -200,6 +200,7 @@ def main(argv=None):
     print(f"t_transistor_ns = {worst_transistor:.5g}")
     print(f"t_model_ns = {worst_model:.5g}")
     print(f"delay_error_pct = {error:.4g}")
+    print(f"cpu_s = {cpu_report.own_cpu_s():.2f}")
 
 
 if __name__ == "__main__":
