@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 
 * array, other rows held off
 XARR wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vdd 0 array16x4
-XWL row0 wlen wl0 vdd 0 wl_driver
+XWL row0 wlenb wl0 vdd 0 wl_driver
 
 * precharge of every column
 XPRE0 bl0 blb0 preb eqb vdd precharge
@@ -23,8 +23,8 @@ XWD blm blbm 0 0 vdd 0 write_driver
 VPRE prebs 0 pwl(0 0 2.5n 0 2.55n {vdd} 5n {vdd} 5.05n 0)
 RPRE prebs preb 1k
 REQ prebs eqb 1k
-VWLEN wlens 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.1n {vdd} 4.15n 0)
-RWLEN wlens wlen 1k
+VWLENB wlenbs 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 4.1n 0 4.15n {vdd})
+RWLENB wlenbs wlenb 1k
 VROW rows 0 {vdd}
 RROW rows row0 1k
 VCS css 0 {vdd}

@@ -7,23 +7,23 @@ tuplatch cell split: the split at BLM/BLBM when sense enable rises, one cell rea
 .param vq={data*vdd} vqb={(1-data)*vdd}
 
 * timing and word-line drivers, row 0 selected
-xtiming clk cal we preb eqb wlen se seb wep vdd 0 timing
-xwl0 row0 wlen wl0 vdd 0 wl_driver
-xwl1 rowoff wlen wl1 vdd 0 wl_driver
-xwl2 rowoff wlen wl2 vdd 0 wl_driver
-xwl3 rowoff wlen wl3 vdd 0 wl_driver
-xwl4 rowoff wlen wl4 vdd 0 wl_driver
-xwl5 rowoff wlen wl5 vdd 0 wl_driver
-xwl6 rowoff wlen wl6 vdd 0 wl_driver
-xwl7 rowoff wlen wl7 vdd 0 wl_driver
-xwl8 rowoff wlen wl8 vdd 0 wl_driver
-xwl9 rowoff wlen wl9 vdd 0 wl_driver
-xwl10 rowoff wlen wl10 vdd 0 wl_driver
-xwl11 rowoff wlen wl11 vdd 0 wl_driver
-xwl12 rowoff wlen wl12 vdd 0 wl_driver
-xwl13 rowoff wlen wl13 vdd 0 wl_driver
-xwl14 rowoff wlen wl14 vdd 0 wl_driver
-xwl15 rowoff wlen wl15 vdd 0 wl_driver
+xtiming clk cal we preb eqb wlenb se seb wep vdd 0 timing
+xwl0 row0 wlenb wl0 vdd 0 wl_driver
+xwl1 rowoff wlenb wl1 vdd 0 wl_driver
+xwl2 rowoff wlenb wl2 vdd 0 wl_driver
+xwl3 rowoff wlenb wl3 vdd 0 wl_driver
+xwl4 rowoff wlenb wl4 vdd 0 wl_driver
+xwl5 rowoff wlenb wl5 vdd 0 wl_driver
+xwl6 rowoff wlenb wl6 vdd 0 wl_driver
+xwl7 rowoff wlenb wl7 vdd 0 wl_driver
+xwl8 rowoff wlenb wl8 vdd 0 wl_driver
+xwl9 rowoff wlenb wl9 vdd 0 wl_driver
+xwl10 rowoff wlenb wl10 vdd 0 wl_driver
+xwl11 rowoff wlenb wl11 vdd 0 wl_driver
+xwl12 rowoff wlenb wl12 vdd 0 wl_driver
+xwl13 rowoff wlenb wl13 vdd 0 wl_driver
+xwl14 rowoff wlenb wl14 vdd 0 wl_driver
+xwl15 rowoff wlenb wl15 vdd 0 wl_driver
 
 * column 0
 xc_0_0 bl0 blb0 wl0 vdd 0 sram_cell
@@ -87,7 +87,7 @@ CBLM blm 0 3f
 CBLBM blbm 0 3f
 CPREB preb 0 3f
 CEQB eqb 0 3f
-CWLEN wlen 0 8f
+CWLENB wlenb 0 8f
 CSE se 0 2f
 CSEB seb 0 2f
 

@@ -8,24 +8,24 @@
 xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
 + tuplatch_column
 
-* word-line probe: one driver on the column's WLEN, with a row's four cells and its wire, and the fifteen
-* unselected drivers that share WLEN in the read path
-xwlp vdd xcol.wlen wlp vdd 0 wl_driver
-xwlu1 0 xcol.wlen wlu1 vdd 0 wl_driver
-xwlu2 0 xcol.wlen wlu2 vdd 0 wl_driver
-xwlu3 0 xcol.wlen wlu3 vdd 0 wl_driver
-xwlu4 0 xcol.wlen wlu4 vdd 0 wl_driver
-xwlu5 0 xcol.wlen wlu5 vdd 0 wl_driver
-xwlu6 0 xcol.wlen wlu6 vdd 0 wl_driver
-xwlu7 0 xcol.wlen wlu7 vdd 0 wl_driver
-xwlu8 0 xcol.wlen wlu8 vdd 0 wl_driver
-xwlu9 0 xcol.wlen wlu9 vdd 0 wl_driver
-xwlu10 0 xcol.wlen wlu10 vdd 0 wl_driver
-xwlu11 0 xcol.wlen wlu11 vdd 0 wl_driver
-xwlu12 0 xcol.wlen wlu12 vdd 0 wl_driver
-xwlu13 0 xcol.wlen wlu13 vdd 0 wl_driver
-xwlu14 0 xcol.wlen wlu14 vdd 0 wl_driver
-xwlu15 0 xcol.wlen wlu15 vdd 0 wl_driver
+* word-line probe: one driver on the column's WLENB, with a row's four cells and its wire, and the fifteen
+* unselected drivers that share WLENB in the read path
+xwlp vdd xcol.wlenb wlp vdd 0 wl_driver
+xwlu1 0 xcol.wlenb wlu1 vdd 0 wl_driver
+xwlu2 0 xcol.wlenb wlu2 vdd 0 wl_driver
+xwlu3 0 xcol.wlenb wlu3 vdd 0 wl_driver
+xwlu4 0 xcol.wlenb wlu4 vdd 0 wl_driver
+xwlu5 0 xcol.wlenb wlu5 vdd 0 wl_driver
+xwlu6 0 xcol.wlenb wlu6 vdd 0 wl_driver
+xwlu7 0 xcol.wlenb wlu7 vdd 0 wl_driver
+xwlu8 0 xcol.wlenb wlu8 vdd 0 wl_driver
+xwlu9 0 xcol.wlenb wlu9 vdd 0 wl_driver
+xwlu10 0 xcol.wlenb wlu10 vdd 0 wl_driver
+xwlu11 0 xcol.wlenb wlu11 vdd 0 wl_driver
+xwlu12 0 xcol.wlenb wlu12 vdd 0 wl_driver
+xwlu13 0 xcol.wlenb wlu13 vdd 0 wl_driver
+xwlu14 0 xcol.wlenb wlu14 vdd 0 wl_driver
+xwlu15 0 xcol.wlenb wlu15 vdd 0 wl_driver
 xwc0 vdd vdd wlp vdd 0 sram_cell
 xwc1 vdd vdd wlp vdd 0 sram_cell
 xwc2 vdd vdd wlp vdd 0 sram_cell

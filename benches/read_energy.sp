@@ -9,16 +9,23 @@ astim [rst_n_d a_row0_d a_row1_d a_row2_d a_row3_d a_col0_d a_col1_d we_d din_d]
 
 .csparam vddc={vdd}
 .options method=gear reltol=1e-3 rshunt=1e11 klu
-.save i(vdd) i(vsa)
+.save i(vdd) i(vddt) i(vsa)
 .tran 100p 110n
 
 .control
 run
-meas tran charge_ip integ i(vdd) from=67.5n to=107.5n
+* shares by supply: column (precharge, bitlines, mux, write driver, word-line drivers, array), timing
+* block and amplifier
+meas tran charge_column integ i(vdd) from=67.5n to=107.5n
+meas tran charge_timing integ i(vddt) from=67.5n to=107.5n
 meas tran charge_sa integ i(vsa) from=67.5n to=107.5n
-let energy_fj = -(charge_ip + charge_sa) * $&vddc / 8 * 1e15
+let energy_timing_fj = -charge_timing * $&vddc / 8 * 1e15
+let energy_column_fj = -charge_column * $&vddc / 8 * 1e15
 let energy_sa_fj = -charge_sa * $&vddc / 8 * 1e15
+let energy_fj = energy_timing_fj + energy_column_fj + energy_sa_fj
 echo "energy_fj = $&energy_fj"
+echo "energy_timing_fj = $&energy_timing_fj"
+echo "energy_column_fj = $&energy_column_fj"
 echo "energy_sa_fj = $&energy_sa_fj"
 .endc
 .end

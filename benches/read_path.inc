@@ -6,8 +6,9 @@
 .include $ROOT/netlist/array16x4.spice
 .include $ROOT/netlist/ctrl_cosim.spice
 
-* supplies: IP (array side, sense amplifier) and logic drivers
+* supplies: the IP's column, timing block and sense amplifier, and the logic drivers
 VDD vdd 0 {vdd}
+VDDT vddt 0 {vdd}
 VSA vddsa 0 {vdd}
 VDDB vddb 0 {vdd}
 
@@ -36,5 +37,5 @@ xctrl clk rst_n a_row0 a_row1 a_row2 a_row3 a_col0 a_col1 we din dout
 
 * read path
 xtop clk row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
-+ cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 dout vdd vddsa 0 tuplatch
++ cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 dout vdd vddt vddsa 0 tuplatch
 CDOUT dout 0 10f

@@ -4,27 +4,27 @@ tuplatch timing block: phases and pulses with their loads
 * calibration cycle, with WE and CAL changing after the rising edge as the logic's do. Delays are taken from
 * the CLK fall (50%).
 
-xtiming clk cal we preb eqb wlen se seb wep vdd 0 timing
+xtiming clk cal we preb eqb wlenb se seb wep vdd 0 timing
 xpre0 bl0 blb0 preb eqb vdd precharge
 xpre1 bl1 blb1 preb eqb vdd precharge
 xpre2 bl2 blb2 preb eqb vdd precharge
 xpre3 bl3 blb3 preb eqb vdd precharge
-xwl0 vdd wlen wl0 vdd 0 wl_driver
-xwl1 0 wlen wl1 vdd 0 wl_driver
-xwl2 0 wlen wl2 vdd 0 wl_driver
-xwl3 0 wlen wl3 vdd 0 wl_driver
-xwl4 0 wlen wl4 vdd 0 wl_driver
-xwl5 0 wlen wl5 vdd 0 wl_driver
-xwl6 0 wlen wl6 vdd 0 wl_driver
-xwl7 0 wlen wl7 vdd 0 wl_driver
-xwl8 0 wlen wl8 vdd 0 wl_driver
-xwl9 0 wlen wl9 vdd 0 wl_driver
-xwl10 0 wlen wl10 vdd 0 wl_driver
-xwl11 0 wlen wl11 vdd 0 wl_driver
-xwl12 0 wlen wl12 vdd 0 wl_driver
-xwl13 0 wlen wl13 vdd 0 wl_driver
-xwl14 0 wlen wl14 vdd 0 wl_driver
-xwl15 0 wlen wl15 vdd 0 wl_driver
+xwl0 vdd wlenb wl0 vdd 0 wl_driver
+xwl1 0 wlenb wl1 vdd 0 wl_driver
+xwl2 0 wlenb wl2 vdd 0 wl_driver
+xwl3 0 wlenb wl3 vdd 0 wl_driver
+xwl4 0 wlenb wl4 vdd 0 wl_driver
+xwl5 0 wlenb wl5 vdd 0 wl_driver
+xwl6 0 wlenb wl6 vdd 0 wl_driver
+xwl7 0 wlenb wl7 vdd 0 wl_driver
+xwl8 0 wlenb wl8 vdd 0 wl_driver
+xwl9 0 wlenb wl9 vdd 0 wl_driver
+xwl10 0 wlenb wl10 vdd 0 wl_driver
+xwl11 0 wlenb wl11 vdd 0 wl_driver
+xwl12 0 wlenb wl12 vdd 0 wl_driver
+xwl13 0 wlenb wl13 vdd 0 wl_driver
+xwl14 0 wlenb wl14 vdd 0 wl_driver
+xwl15 0 wlenb wl15 vdd 0 wl_driver
 xwrite blm blbm vdd wep vdd 0 write_driver
 xsa blm blbm se seb 0 0 0 0 0 0 dout vdd 0 sense_amp
 CDOUT dout 0 10f
@@ -45,7 +45,7 @@ CSE se 0 2f
 CSEB seb 0 2f
 CPREB preb 0 3f
 CEQB eqb 0 3f
-CWLEN wlen 0 8f
+CWLENB wlenb 0 8f
 
 * clock falling at 2.5, 7.5, 12.5 and 17.5 ns
 VDD vdd 0 {vdd}

@@ -5,8 +5,8 @@ VDD vdd 0 {vdd}
 
 * array, rows 2 to 15 held off
 XARR wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vdd 0 array16x4
-XWL0 row0 wlen wl0 vdd 0 wl_driver
-XWL1 row1 wlen wl1 vdd 0 wl_driver
+XWL0 row0 wlenb wl0 vdd 0 wl_driver
+XWL1 row1 wlenb wl1 vdd 0 wl_driver
 
 * precharge of every column
 XPRE0 bl0 blb0 preb preb vdd precharge
@@ -17,8 +17,8 @@ XPRE3 bl3 blb3 preb preb vdd precharge
 * controls through 1 kOhm
 VPRE prebs 0 pwl(0 0 2.5n 0 2.55n {vdd})
 RPRE prebs preb 1k
-VWLEN wlens 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.1n {vdd} 4.15n 0)
-RWLEN wlens wlen 1k
+VWLENB wlenbs 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 4.1n 0 4.15n {vdd})
+RWLENB wlenbs wlenb 1k
 VROW0 row0s 0 {vdd}
 RROW0 row0s row0 1k
 * row 1 deselected
@@ -33,7 +33,7 @@ RROW1 row1 0 1k
 run
 meas tran rise trig v(wl0) val=0.1*$&vddc rise=1 targ v(wl0) val=0.9*$&vddc rise=1
 meas tran fall trig v(wl0) val=0.9*$&vddc fall=1 targ v(wl0) val=0.1*$&vddc fall=1
-meas tran delay trig v(wlen) val=$&vddc/2 rise=1 targ v(wl0) val=$&vddc/2 rise=1
+meas tran delay trig v(wlenb) val=$&vddc/2 fall=1 targ v(wl0) val=$&vddc/2 rise=1
 meas tran idle max v(wl1) from=2.5n to=5n
 let wl_rise_ps = rise*1e12
 let wl_fall_ps = fall*1e12

@@ -5,8 +5,8 @@ VDD vdd 0 {vdd}
 
 * array and the two word-line drivers
 XARR wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vdd 0 array16x4
-XWL0 row0 wlen wl0 vdd 0 wl_driver
-XWL1 row1 wlen wl1 vdd 0 wl_driver
+XWL0 row0 wlenb wl0 vdd 0 wl_driver
+XWL1 row1 wlenb wl1 vdd 0 wl_driver
 
 * precharge of every column
 XPRE0 bl0 blb0 preb eqb vdd precharge
@@ -24,8 +24,8 @@ XWD blm blbm din wep vdd 0 write_driver
 VPRE prebs 0 pwl(0 0 2.5n 0 2.55n {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0)
 RPRE prebs preb 1k
 REQ prebs eqb 1k
-VWLEN wlens 0 pwl(0 0 2.6n 0 2.65n {vdd} 4.1n {vdd} 4.15n 0 7.6n 0 7.65n {vdd} 9.1n {vdd} 9.15n 0)
-RWLEN wlens wlen 1k
+VWLENB wlenbs 0 pwl(0 {vdd} 2.6n {vdd} 2.65n 0 4.1n 0 4.15n {vdd} 7.6n {vdd} 7.65n 0 9.1n 0 9.15n {vdd})
+RWLENB wlenbs wlenb 1k
 VWEP weps 0 pwl(0 0 2.55n 0 2.6n {vdd} 4.25n {vdd} 4.3n 0 7.55n 0 7.6n {vdd} 9.25n {vdd} 9.3n 0)
 RWEP weps wep 1k
 VDIN dins 0 pwl(0 0 5.5n 0 5.55n {vdd})

@@ -4,7 +4,7 @@
 .subckt tuplatch_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT BL0 BLB0
 + VDD VDDSA VSS
 
-xtiming CLK CAL WE PREB EQB WLEN SE SEB WEP VDD VSS timing
+xtiming CLK CAL WE PREB EQB WLENB SE SEB WEP VDD VSS timing
 
 * cells of column 0, word lines off
 xc_0_0 BL0 BLB0 VSS VDD VSS sram_cell
@@ -47,7 +47,7 @@ CBLM BLM VSS 3f
 CBLBM BLBM VSS 3f
 CPREB PREB VSS 3f
 CEQB EQB VSS 3f
-CWLEN WLEN VSS 8f
+CWLENB WLENB VSS 8f
 CSE SE VSS 2f
 CSEB SEB VSS 2f
 .ends
