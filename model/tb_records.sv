@@ -12,6 +12,7 @@ module tb_records;
     logic [3:0]  cs;
     logic        cal;
     logic [5:0]  trim;
+    logic        trim_half;
     logic        ready;
     logic        q;
     logic        wr_en;
@@ -20,10 +21,10 @@ module tb_records;
     // Requests stay at a read of cell 0; none is registered before READY
     tuplatch_ctrl ctrl (
         .clk, .rst_n, .a_row (4'd0), .a_col (2'd0), .we (1'b0), .din (1'b0), .dout,
-        .row, .cs, .cal, .trim, .ready, .q, .wr_en, .wr_data
+        .row, .cs, .cal, .trim, .trim_half, .ready, .q, .wr_en, .wr_data
     );
 
-    tuplatch_model read_path (.clk, .row, .cs, .cal, .wr_en, .wr_data, .trim, .dout);
+    tuplatch_model read_path (.clk, .row, .cs, .cal, .wr_en, .wr_data, .trim, .trim_half, .dout);
 
     always #2.5 clk = ~clk;
 

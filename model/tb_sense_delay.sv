@@ -8,9 +8,10 @@ module tb_sense_delay;
     real        v_in_mv = 0.0;
     logic       se = 1'b0;
     logic [5:0] trim = 6'd0;
+    logic       trim_half = 1'b0;
     logic       dout;
 
-    tuplatch_sa_model sa (.v_in_mv, .se, .trim, .dout);
+    tuplatch_sa_model sa (.v_in_mv, .se, .trim, .trim_half, .dout);
 
     function automatic logic [5:0] trim_of(input int code);
         return code > 0 ? {1'b1, 5'(code)} : {1'b0, 5'(-code)};

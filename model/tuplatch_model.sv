@@ -7,6 +7,7 @@ module tuplatch_sa_model #(
     input  real        v_in_mv,
     input  logic       se,
     input  logic [5:0] trim,
+    input  logic       trim_half,
     output logic       dout
 );
 
@@ -157,6 +158,13 @@ module tuplatch_sa_model #(
         return v_in - v_os_mv + v_trim_mv(code);
     endfunction
 
+    // The half-size unit sits on the side opposite the one TRIM5 selects, so it shifts the trip point by
+    // half a step of that side back towards the offset. It is drawn at half a unit's gate length, and its
+    // step is taken as half of the unit's.
+    function automatic real v_half_mv(input logic [5:0] value);
+        return value[5] ? 0.5 * lsb_neg_mv : -0.5 * lsb_pos_mv;
+    endfunction
+
     function automatic bit decision_of(input real v_eff);
         return v_eff > 0.0;
     endfunction
@@ -201,10 +209,10 @@ module tuplatch_sa_model #(
         decisions++;
 
         // Unknown trim or a NaN input give an unknown decision
-        if ($isunknown(trim) || se !== 1'b1 || v_in_mv != v_in_mv) begin
+        if ($isunknown(trim) || $isunknown(trim_half) || se !== 1'b1 || v_in_mv != v_in_mv) begin
             dout = 1'bx;
         end else begin
-            v_eff = v_eff_mv(v_in_mv, code_of(trim));
+            v_eff = v_eff_mv(v_in_mv, code_of(trim)) + (trim_half ? v_half_mv(trim) : 0.0);
             decision = decision_of(v_eff);
             if (!decision)
                 fork
@@ -236,6 +244,7 @@ module tuplatch_model #(
     input  logic        wr_en,
     input  logic        wr_data,
     input  logic [5:0]  trim,
+    input  logic        trim_half,
     output logic        dout
 );
 
@@ -250,8 +259,9 @@ module tuplatch_model #(
     tuplatch_sa_model #(.PARAMS(PARAMS)) sa (
         .v_in_mv (v_in_mv),
         .se      (se),
-        .trim    (trim),
-        .dout    (dout)
+        .trim      (trim),
+        .trim_half (trim_half),
+        .dout      (dout)
     );
 
     // Cell access for testbenches, row-major

@@ -2,7 +2,9 @@
 //
 // After reset release the block calibrates the sense amplifier's offset trim by a sign-magnitude
 // successive approximation, one decision a clock, with column 0 selected and the calibration mode
-// asserted. It then freezes the trim, raises ready and from then on registers the bench's requests
+// asserted. While the magnitude is searched, trim_half shifts the amplifier by half a step against the
+// trim, so the search ends at the code nearest the offset instead of the one below it. The block then
+// freezes the trim, raises ready and from then on registers the bench's requests
 // every clock: one-hot row and column selects, write enable and data, and the sense amplifier's
 // decision of each read into q. Requests made before ready are ignored, so nothing is written while
 // the trim is being searched.
@@ -21,6 +23,7 @@ module tuplatch_ctrl (
     output logic [3:0]  cs,
     output logic        cal,
     output logic [5:0]  trim,
+    output logic        trim_half,
     output logic        ready,
     output logic        q,
     output logic        wr_en,
@@ -55,6 +58,14 @@ module tuplatch_ctrl (
             cal       <= !last_decision;
             ready     <= last_decision;
         end
+    end
+
+    // Half step, from the first magnitude bit through the last decision
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            trim_half <= 1'b0;
+        else
+            trim_half <= cal && (probe == 5'd0 || !probe[0]);
     end
 
     // Requests

@@ -3,7 +3,7 @@
 
 module tuplatch_ctrl_cosim (
     input  logic [10:0] in,
-    output logic [30:0] out
+    output logic [31:0] out
 );
 
     tuplatch_ctrl ctrl (
@@ -18,6 +18,7 @@ module tuplatch_ctrl_cosim (
         .cs      (out[19:16]),
         .cal     (out[20]),
         .trim    (out[26:21]),
+        .trim_half (out[31]),
         .ready   (out[27]),
         .q       (out[28]),
         .wr_en   (out[29]),

@@ -22,6 +22,7 @@ module tb_logic;
     logic [3:0]  cs;
     logic        cal;
     logic [5:0]  trim;
+    logic        trim_half;
     logic        ready;
     logic        q;
     logic        wr_en;
@@ -37,6 +38,7 @@ module tb_logic;
         .wr_en   (wr_en),
         .wr_data (wr_data),
         .trim    (trim),
+        .trim_half (trim_half),
         .dout    (dout)
     );
 
@@ -68,16 +70,27 @@ module tb_logic;
         return v_eff < 0.0 ? -v_eff : v_eff;
     endfunction
 
-    // The search keeps a magnitude bit while the decision keeps the sign, and V_eff moves monotonically
-    // with the magnitude on either side, so it ends at the largest magnitude that still keeps the sign.
+    // The search keeps a magnitude bit while the decision, taken with the half step against the trim, keeps
+    // the sign. V_eff moves monotonically with the magnitude on either side, so it ends at the largest
+    // magnitude that still keeps the sign there, which is the one nearest the offset.
     function automatic logic [5:0] expected_trim();
         bit positive;
         int magnitude = 0;
+        real half;
         positive = read_path.sa.decision_of(read_path.sa.v_eff_mv(0.0, 0));
+        half = read_path.sa.v_half_mv({positive, 5'd0});
         for (int m = 1; m <= 31; m++)
-            if (read_path.sa.decision_of(read_path.sa.v_eff_mv(0.0, positive ? m : -m)) == positive)
+            if (read_path.sa.decision_of(read_path.sa.v_eff_mv(0.0, positive ? m : -m) + half) == positive)
                 magnitude = m;
         return {positive, 5'(magnitude)};
+    endfunction
+
+    // Largest residual that rounding leaves: the half step, or the rest of the step beyond it
+    function automatic real rounding_bound_mv(input logic [5:0] code);
+        real half;
+        half = read_path.sa.v_half_mv(code);
+        half = half < 0.0 ? -half : half;
+        return half > lsb_mv(code) - half ? half : lsb_mv(code) - half;
     endfunction
 
     function automatic real lsb_mv(input logic [5:0] code);
@@ -168,9 +181,9 @@ module tb_logic;
         registered_read = 1'b0;
         expected_q = 1'b0;
         #0.1;
-        check({row, cs, cal, trim, ready, q, wr_en, wr_data} === 31'd0,
-              $sformatf("outputs not at reset values just after reset: row %h cs %b cal %b trim %b ready %b q %b wr_en %b wr_data %b",
-                        row, cs, cal, trim, ready, q, wr_en, wr_data));
+        check({row, cs, cal, trim, trim_half, ready, q, wr_en, wr_data} === 32'd0,
+              $sformatf("outputs not at reset values just after reset: row %h cs %b cal %b trim %b trim_half %b ready %b q %b wr_en %b wr_data %b",
+                        row, cs, cal, trim, trim_half, ready, q, wr_en, wr_data));
     endtask
 
     // A write of the inverse of a cell's content, made while the search runs, which must not land
@@ -187,6 +200,7 @@ module tb_logic;
     // the frozen code. Ends INPUT_DELAY_NS after an edge, in normal mode.
     task automatic search(input string what, input int first_cell);
         int         edges = 0;
+        int         half_edges = 0;
         logic [5:0] expected;
         real        offset_mv;
 
@@ -201,17 +215,21 @@ module tb_logic;
             if (ready === 1'b1)
                 break;
             check(cal === 1'b1, $sformatf("%s: CAL %b during the search", what, cal));
+            if (trim_half === 1'b1)
+                half_edges++;
             #(INPUT_DELAY_NS - 0.2);
             present_scrambled();
         end
         check(ready === 1'b1, $sformatf("%s: no READY within %0d cycles", what, READY_LIMIT));
         check(cal === 1'b0, $sformatf("%s: CAL %b with READY", what, cal));
+        check(trim_half === 1'b0 && half_edges == 5,
+              $sformatf("%s: half step %b with READY, on for %0d edges of the search", what, trim_half, half_edges));
         check(trim === expected,
               $sformatf("%s: offset %0.4f mV gave TRIM %b, expected %b", what, offset_mv, trim, expected));
         if (offset_mv <= 31.0 * read_path.sa.lsb_neg_mv && offset_mv >= -31.0 * read_path.sa.lsb_pos_mv)
-            check(residual_mv(trim) <= lsb_mv(trim) + 1e-9,
-                  $sformatf("%s: offset %0.4f mV, TRIM %b leaves %0.4f mV, over one LSB (%0.3f mV)", what,
-                            offset_mv, trim, residual_mv(trim), lsb_mv(trim)));
+            check(residual_mv(trim) <= rounding_bound_mv(trim) + 1e-9,
+                  $sformatf("%s: offset %0.4f mV, TRIM %b leaves %0.4f mV, over the rounding bound (%0.3f mV)",
+                            what, offset_mv, trim, residual_mv(trim), rounding_bound_mv(trim)));
         else
             check(trim === (offset_mv > 0.0 ? 6'b011111 : 6'b111111),
                   $sformatf("%s: offset %0.4f mV beyond the range gave TRIM %b", what, offset_mv, trim));

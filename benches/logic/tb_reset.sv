@@ -14,6 +14,7 @@ module tb_reset;
     logic [3:0]  cs;
     logic        cal;
     logic [5:0]  trim;
+    logic        trim_half;
     logic        ready;
     logic        q;
     logic        wr_en;
@@ -21,7 +22,7 @@ module tb_reset;
 
     tuplatch_ctrl ctrl (.*);
 
-    localparam int OUTPUT_BITS = 31;
+    localparam int OUTPUT_BITS = 32;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_mask = '0;
@@ -29,7 +30,7 @@ module tb_reset;
     int                     checks = 0;
     int                     seed = 5;
 
-    assign outputs = {wr_data, wr_en, q, ready, trim, cal, cs, row};
+    assign outputs = {trim_half, wr_data, wr_en, q, ready, trim, cal, cs, row};
 
     // Every output bit, one time step after any input moves and every 50 ps in between
     task automatic sample();

@@ -14,6 +14,7 @@ module tb_ctrl;
     logic [3:0]  cs;
     logic        cal;
     logic [5:0]  trim;
+    logic        trim_half;
     logic        ready;
     logic        q;
     logic        wr_en;
@@ -38,16 +39,16 @@ module tb_ctrl;
     endtask
 
     // Unknown outputs once reset has been asserted, one bit each
-    logic [30:0] outputs;
-    logic [30:0] unknown_mask = '0;
+    logic [31:0] outputs;
+    logic [31:0] unknown_mask = '0;
     bit          reset_seen = 1'b0;
 
-    assign outputs = {wr_data, wr_en, q, ready, trim, cal, cs, row};
+    assign outputs = {trim_half, wr_data, wr_en, q, ready, trim, cal, cs, row};
 
     always @(clk or rst_n) begin
         #0.1;
         if (reset_seen)
-            for (int i = 0; i < 31; i++)
+            for (int i = 0; i < 32; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     unknown_mask[i] = 1'b1;
     end
@@ -59,8 +60,13 @@ module tb_ctrl;
     real offset = 0.0;
     bit  memory [16][4];
 
-    function automatic real trim_shift(input logic [5:0] code);
-        return code[5] ? real'(code[4:0]) : -real'(code[4:0]);
+    // The half step sits on the side opposite the one that TRIM5 selects
+    function automatic real trim_shift(input logic [5:0] code, input logic half);
+        real shift;
+        shift = code[5] ? real'(code[4:0]) : -real'(code[4:0]);
+        if (half)
+            shift += code[5] ? -0.5 : 0.5;
+        return shift;
     endfunction
 
     function automatic int one_hot_index(input logic [15:0] value);
@@ -72,7 +78,7 @@ module tb_ctrl;
 
     always @(negedge clk) begin
         if (cal)
-            dout <= (offset - trim_shift(trim)) > 0.0;
+            dout <= (offset - trim_shift(trim, trim_half)) > 0.0;
         else if (wr_en && one_hot_index(row) >= 0 && one_hot_index({12'd0, cs}) >= 0) begin
             memory[one_hot_index(row)][one_hot_index({12'd0, cs})] = wr_data;
             dout <= $urandom % 2;
@@ -82,15 +88,16 @@ module tb_ctrl;
             dout <= $urandom % 2;
     end
 
-    // Expected search result
+    // Expected search result: the magnitude nearest the offset, a tie going to the smaller one on the
+    // positive side and to the larger one on the negative side, where a zero input decides 0
     function automatic logic [5:0] expected_code(input real value);
         int magnitude = 0;
         if (value > 0.0) begin
-            while (magnitude < 31 && value - (magnitude + 1) > 0.0)
+            while (magnitude < 31 && value - (magnitude + 0.5) > 0.0)
                 magnitude++;
             return {1'b1, 5'(magnitude)};
         end
-        while (magnitude < 31 && value + (magnitude + 1) <= 0.0)
+        while (magnitude < 31 && value + (magnitude + 0.5) <= 0.0)
             magnitude++;
         return {1'b0, 5'(magnitude)};
     endfunction
@@ -101,7 +108,7 @@ module tb_ctrl;
         rst_n = 1'b0;
         reset_seen = 1'b1;
         #0.2;
-        check(outputs === 31'd0, $sformatf("outputs %h while reset is asserted", outputs));
+        check(outputs === 32'd0, $sformatf("outputs %h while reset is asserted", outputs));
     endtask
 
     // Release half a nanosecond after a falling edge, well away from the rising one
@@ -136,10 +143,12 @@ module tb_ctrl;
             if (!ready) begin
                 check(cal === 1'b1, "cal must be high during the search");
                 check(cs === 4'b0001, "column 0 must be selected during the search");
+                check(trim_half === (edges >= 2), $sformatf("trim_half %b at edge %0d of the search", trim_half, edges));
             end
         end
         check(edges == 7, $sformatf("ready after %0d edges, expected 7", edges));
         check(cal === 1'b0, "cal must fall with ready");
+        check(trim_half === 1'b0, "trim_half must fall with ready");
         check(trim === expected_code(value),
               $sformatf("offset %0.2f: code %b, expected %b", value, trim, expected_code(value)));
     endtask
@@ -169,6 +178,7 @@ module tb_ctrl;
         check(q === expected_q, $sformatf("q %b, expected %b", q, expected_q));
         check(trim === frozen_trim, "trim must stay frozen after ready");
         check(cal === 1'b0 && ready === 1'b1, "cal low and ready high in normal mode");
+        check(trim_half === 1'b0, "trim_half must stay low in normal mode");
         pending_read = !write;
         pending_value = expected_memory[row_address][column_address];
         if (write)
@@ -188,7 +198,7 @@ module tb_ctrl;
             scramble_requests();
             @(posedge clk);
             #0.3;
-            check(outputs === 31'd0, "outputs must stay 0 while reset is held over an edge");
+            check(outputs === 32'd0, "outputs must stay 0 while reset is held over an edge");
         end
 
         // Search over offsets in quarter steps, ties included, beyond the range on both sides

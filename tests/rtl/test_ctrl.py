@@ -46,7 +46,7 @@ def test_cosim_image_builds():
 def test_wrapper_vectors_cover_every_port():
     text = WRAPPER.read_text()
     assert "input  logic [10:0] in" in text
-    assert "output logic [30:0] out" in text
+    assert "output logic [31:0] out" in text
     inputs = sorted(int(bit) for bit in re.findall(r"\(in\[(\d+)(?::\d+)?\]\)", text))
     assert inputs[0] == 0 and inputs[-1] == 10
 
@@ -62,6 +62,8 @@ MUTANTS = {
     "row_decode_off_by_one": ("row     <= 16'd1 << a_row;", "row     <= 16'd2 << a_row;"),
     "q_on_every_edge": ("else if (reading)\n            q <= dout;", "else\n            q <= dout;"),
     "reset_leaves_trim": ("            trim  <= 6'd0;\n", ""),
+    "half_step_never": ("trim_half <= cal && (probe == 5'd0 || !probe[0]);", "trim_half <= 1'b0;"),
+    "half_step_through_ready": ("trim_half <= cal && (probe == 5'd0 || !probe[0]);", "trim_half <= cal;"),
 }
 
 
