@@ -28,9 +28,9 @@ RDIN din_src din 1k
 
 xctrl clk rst_n 0 0 0 0 0 0 we din dout
 + row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
-+ cs0 cs1 cs2 cs3 cal trim0 trim1 trim2 trim3 trim4 trim5 ready q wr_en wr_data vddb 0 ctrl_cosim
++ cs0 cs1 cs2 cs3 cal trim0 trim1 trim2 trim3 trim4 trim5 trimh ready q wr_en wr_data vddb 0 ctrl_cosim
 
-xcol clk cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
+xcol clk cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 trimh dout bl0 blb0 vdd vddsa 0
 + tuplatch_column
 CDOUT dout 0 10f
 

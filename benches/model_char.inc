@@ -5,7 +5,7 @@
 .include $ROOT/netlist/column.spice
 
 * column 0 with the product's amplifier
-xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
+xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 0 dout bl0 blb0 vdd vddsa 0
 + tuplatch_column
 
 * word-line probe: one driver on the column's WLEN, with a row's four cells and its wire, and the fifteen

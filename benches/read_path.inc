@@ -32,9 +32,9 @@ RDIN din_s din 1k
 * logic, co-simulated, with its output buffers
 xctrl clk rst_n a_row0 a_row1 a_row2 a_row3 a_col0 a_col1 we din dout
 + row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
-+ cs0 cs1 cs2 cs3 cal trim0 trim1 trim2 trim3 trim4 trim5 ready q wr_en wr_data vddb 0 ctrl_cosim
++ cs0 cs1 cs2 cs3 cal trim0 trim1 trim2 trim3 trim4 trim5 trimh ready q wr_en wr_data vddb 0 ctrl_cosim
 
 * read path
 xtop clk row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
-+ cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 dout vdd vddsa 0 tuplatch
++ cs0 cs1 cs2 cs3 cal wr_en wr_data trim0 trim1 trim2 trim3 trim4 trim5 trimh dout vdd vddsa 0 tuplatch
 CDOUT dout 0 10f

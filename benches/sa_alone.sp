@@ -3,7 +3,7 @@ sense amplifier alone: sense enable to data out at an 80 mV split, 10 fF, both d
 .param split=0.08 vcm={vdd-0.06}
 
 * trim code 0, held at the ground rail
-XSA inp inn se seb 0 0 0 0 0 0 dout vdd 0 sense_amp
+XSA inp inn se seb 0 0 0 0 0 0 0 dout vdd 0 sense_amp
 CL dout 0 10f
 VDD vdd 0 {vdd}
 

@@ -7,7 +7,7 @@ sense amplifier offset before trim
 .param t3={floor(mag/8)-2*floor(mag/16)>0.5?vdd:0}
 .param t4={floor(mag/16)-2*floor(mag/32)>0.5?vdd:0}
 
-XSA inp inn se seb tr0 tr1 tr2 tr3 tr4 tr5 dout vdd 0 sense_amp
+XSA inp inn se seb tr0 tr1 tr2 tr3 tr4 tr5 0 dout vdd 0 sense_amp
 CL dout 0 10f
 VDD vdd 0 {vdd}
 

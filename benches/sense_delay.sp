@@ -6,7 +6,7 @@ tuplatch sense delay: 80 mV at the amplifier inputs, SE from the timing block, 1
 .include $ROOT/netlist/column.spice
 
 * column 0 with the product's amplifier
-xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
+xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 0 dout bl0 blb0 vdd vddsa 0
 + tuplatch_column
 
 * cases: at TRIM +31 and -31 the split is taken 80 mV past the code's bisected trip point for the row, and 80 mV

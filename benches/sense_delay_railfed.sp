@@ -8,12 +8,12 @@ tuplatch sense delay of the rail-fed amplifier: decap charge switches held on, 8
 .include $ROOT/cells/sense_amp.spice
 
 * the amplifier with its charge switches held on, as the sense_amp cell wraps its core
-.subckt sense_amp_railfed INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
-XCORE INP INN SE SEB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS sense_amp_core
+.subckt sense_amp_railfed INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VSS
+XCORE INP INN SE SEB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VSS sense_amp_core
 .ends
 
 * column 0 as in netlist/column.spice, with the rail-fed amplifier in place of the sense_amp cell
-.subckt railfed_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT BL0 BLB0
+.subckt railfed_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT BL0 BLB0
 + VDD VDDSA VSS
 
 xtiming CLK CAL WE PREB EQB WLEN SE SEB WEP VDD VSS timing
@@ -44,7 +44,7 @@ xpre3 BL3 BLB3 PREB EQB VDD precharge
 
 xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 BLM BLBM VDD VSS colmux
 xwrite BLM BLBM DIN WEP VDD VSS write_driver
-xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDDSA VSS sense_amp_railfed
+xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDDSA VSS sense_amp_railfed
 
 * wire loads, as in the whole read path
 CBL0 BL0 VSS 8f
@@ -64,7 +64,7 @@ CSE SE VSS 2f
 CSEB SEB VSS 2f
 .ends
 
-xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 dout bl0 blb0 vdd vddsa 0
+xcol clk cs0 cs1 cs2 cs3 cal we din trim0 trim1 trim2 trim3 trim4 trim5 0 dout bl0 blb0 vdd vddsa 0
 + railfed_column
 
 * cases: at TRIM +31 and -31 the split is taken 80 mV past the code's bisected trip point for the row, and 80 mV

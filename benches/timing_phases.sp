@@ -26,7 +26,7 @@ xwl13 0 wlen wl13 vdd 0 wl_driver
 xwl14 0 wlen wl14 vdd 0 wl_driver
 xwl15 0 wlen wl15 vdd 0 wl_driver
 xwrite blm blbm vdd wep vdd 0 write_driver
-xsa blm blbm se seb 0 0 0 0 0 0 dout vdd 0 sense_amp
+xsa blm blbm se seb 0 0 0 0 0 0 0 dout vdd 0 sense_amp
 CDOUT dout 0 10f
 
 * loads: bitlines, word line (4 cells' gates and wire), wires

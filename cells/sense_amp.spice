@@ -1,6 +1,6 @@
 * decap-assisted latch sense amplifier with capacitive offset trim
 
-.subckt sense_amp_core INP INN SE SEB CHG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
+.subckt sense_amp_core INP INN SE SEB CHG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VSS
 
 * stage 1 input pair and tail
 * 1.5 um2 a side for a pre-trim offset sigma near 8 mV with stage 2's share (sa_offset, 16 samples at tt).
@@ -104,6 +104,15 @@ XEN2 TN2 T2B TRIM5 VDD VSS trim_driver
 XEN3 TN3 T3B TRIM5 VDD VSS trim_driver
 XEN4 TN4 T4B TRIM5 VDD VSS trim_driver
 
+* rounding half unit
+* The logic asserts TRIMH during the magnitude search only. It enables the half unit on the side that TRIM5
+* leaves off, which adds to the offset, and the search then ends at the code nearest the offset instead of the
+* one below it.
+XMSHP THB TRIMH VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMSHN THB TRIMH VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XEPH TPH THB TRIM5 VDD VSS trim_driver
+XENH TNH THB TRIM5B VDD VSS trim_driver
+
 * trim units
 * NMOS capacitors, gate on the D node, channel tied to the driver: on when the driver is low.
 * 0.19 x 0.34 um each, 31 a side, for 30 mV of reach at ss_cold with the inputs on the bitlines, where the
@@ -173,6 +182,12 @@ XMUN2_3 TN2 DN TN2 VSS sg13_lv_nmos w=0.19u l=0.34u
 XMUN1_0 TN1 DN TN1 VSS sg13_lv_nmos w=0.19u l=0.34u
 XMUN1_1 TN1 DN TN1 VSS sg13_lv_nmos w=0.19u l=0.34u
 XMUN0_0 TN0 DN TN0 VSS sg13_lv_nmos w=0.19u l=0.34u
+* half units
+* 0.21 um long for half a unit's step. The step is the inverted channel's charge alone, because the overlaps load
+* the D node whether a unit is on or off, and the channel is about 0.09 um shorter than drawn. At 0.17 um the half
+* unit gave a third of a step (trip points on the extracted amplifier at tt and ff_hot).
+XMUPH TPH DP TPH VSS sg13_lv_nmos w=0.19u l=0.21u
+XMUNH TNH DN TNH VSS sg13_lv_nmos w=0.19u l=0.21u
 .ends
 
 .subckt trim_driver Y A B VDD VSS
@@ -186,6 +201,6 @@ XMPO Y EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMNO Y EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends
 
-.subckt sense_amp INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS
-XCORE INP INN SE SEB SE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VSS sense_amp_core
+.subckt sense_amp INP INN SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VSS
+XCORE INP INN SE SEB SE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VSS sense_amp_core
 .ends

@@ -48,8 +48,8 @@ Pins
      - supply
      - Array and timing supply, sense amplifier supply, ground.
 
-Between the logic and the read path run ROW[15:0] and CS[3:0] (one-hot), CAL, WR_EN, WR_DATA and
-TRIM[5:0].
+Between the logic and the read path run ROW[15:0] and CS[3:0] (one-hot), CAL, WR_EN, WR_DATA,
+TRIM[5:0] and TRIMH.
 
 Operation
 ---------
@@ -71,7 +71,10 @@ changes in the first 0.2 ns of the precharge, after the logic has sampled it.
 
 After reset release the logic raises CAL for seven cycles. CAL holds the equalizer on and the word lines off,
 so the amplifier sees column 0's bitlines shorted at the read's common mode. The first decision sets the
-trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. READY then rises and the trim stays frozen.
+trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. During those five the logic also asserts TRIMH,
+which adds a half-size trim unit on the side opposite the trim. A bit is kept only while the offset still
+exceeds the code less half a step, so the search ends at the code nearest the offset rather than the one below
+it. READY then rises, TRIMH falls and the trim stays frozen.
 
 .. figure:: read_tt.png
 
@@ -132,7 +135,8 @@ Modes
      - No word line opens, TRIM is 0, CAL and READY are low. SE still fires every cycle.
    * - calibration
      - RST_N released
-     - CAL high for seven cycles: equalizer held on, word lines off, one decision a cycle sets TRIM.
+     - CAL high for seven cycles: equalizer held on, word lines off, one decision a cycle sets TRIM. TRIMH is
+       high for the last five, so the search rounds.
    * - normal
      - READY high
      - Requests are registered and served; TRIM is frozen until the next reset. Requests made before READY are
@@ -166,11 +170,15 @@ Sense amplifier
    * - trim units
      - 0.19/0.34, 31 a side
      - 30 mV of reach at ss_cold with the inputs on the bitlines
+   * - half units
+     - 0.19/0.21, one a side
+     - 0.48 to 0.49 of a unit's step at tt and ff_hot, because the channel is about 0.09 um shorter than drawn
 
 The layout places the input pair as a common centroid with dummies, the two trim arrays mirrored about the axis
-as rows of unit fingers with dummies, and the decaps symmetrically. Q and QB carry 2.0 and 1.9 fF of wiring,
-DP and DN 10.7 fF, and INP and INN agree within 0.01 fF in total and in every coupling to a switching net. The
-cell is 2449 um2. It passes the kit's DRC, LVS against cells/sense_amp.spice and the project's own measurement
+as rows of unit fingers with dummies, with each half unit at the end of its array's bottom row, and the decaps
+symmetrically. Q and QB carry 2.0 and 1.9 fF of wiring, DP and DN 11.0 fF, and INP and INN agree within
+0.011 fF in total and within 0.01 fF in every coupling to a switching net (extraction of 26 December 2026). The
+cell is 2473 um2. It passes the kit's DRC, LVS against cells/sense_amp.spice and the project's own measurement
 of LU.b and the wide-metal spacing rules (``make rules``).
 
 .. figure:: sense_amp_layout.png

@@ -317,3 +317,47 @@ the row (with the characterisation's first word-line probe, which lacked the loa
 on WLEN). The planted fault is a pass gate entered 1.3 um long, which cuts the cell's read current by about
 half and takes the model's split to between 44 and 74 mV at the five corners (the fault check of the CI run
 of 26 December 2026).
+
+Residual offset of a whole local step at the hot corners
+--------------------------------------------------------
+
+The CI run of 26 December 2026 left a residual of 4.13 mV at ff_hot (``residual_offset``, sample 2) and 3.98 mV at
+fs_hot, against a step of 2.26 mV that we had taken from the trim's reach on the bitlines divided by 31. The
+samples that missed 3 mV all ended at magnitude 0 or 1, and those with larger codes were within 0.8 mV. We
+looked at four causes in scratch runs at ff_hot on the extracted amplifier.
+
+- The search truncates, and the local step near code 0 is much larger than the average. ``trim_transfer`` at
+  ff_hot with stiff inputs gives steps of 3.6 to 4.3 mV between codes -6 and +6 against a mean of 3.13 mV over
+  the whole range, and with the inputs on the bitlines the trip point of sample 2 moved from -4.35 mV at code 0
+  to +0.13 mV at +1 and +4.40 mV at +2. A truncating search therefore leaves up to about 4.4 mV there. This was
+  the cause.
+- The calibration's common mode. The equalized bitlines float 26 mV above VDD when SE rises in calibration
+  (PREB's edge lifts them), and the residual bench bisects 55 mV below VDD. Sample 2 read 4.10 mV bisected at the
+  calibration's common mode, against 4.13 mV at the read's, so this is not why it missed. For a sample with a
+  code of -2 the trip point moved by 2.3 mV between the two, so the common mode does shift trimmed samples.
+- Shorted against floating inputs. With the equalizer released in calibration as in a read, sample 2 still ended
+  at code 0.
+- The step back at the carry into TRIM4 is an overlap, which the search tolerates (see the note on it), and it
+  lies far from the small codes where the misses were.
+
+The fix is the rounding that the plan kept for this row. A half-size unit sits on each D node, and during the
+magnitude search only the logic asserts TRIMH, which enables the one on the side opposite the trim. The search then
+ends at the code nearest the offset. The residual fell to at most 2.66 mV at ff_hot and 2.03 mV at fs_hot (16
+samples each, ``signoff sim`` on the extracted amplifier, 26 December 2026).
+
+Half unit too short
+-------------------
+
+The half unit was first drawn 0.17 um long, half of the 0.34 um unit, on the grounds that the overlaps are there
+in both states and cancel in the step. It gave 0.33 of a step at tt and ff_hot (scratch bench on the extracted
+amplifier, stiff inputs), because the kit's channel is about 0.09 um shorter than drawn and the step follows the
+channel. At 0.21 um it gives 0.48 to 0.49 of a step at both corners. The half units' drivers were first placed at
+the far ends of the decode, where THB, TRIM5 and TRIM5B ran the full width of the cell and the wiring grew by
+51 fF. Placed next to the decode they add 35.5 fF, most of it on lines that move only in calibration.
+
+Looser tolerance for a faster residual bench
+--------------------------------------------
+
+``residual_offset`` takes about 47 s of CPU a sample at tt. With ``reltol=1e-3`` instead of ``1e-4`` it took 33 s,
+but the offsets of the 16 samples at ff_hot moved by up to 0.47 mV, twice the bisection's bracket, so the bench
+keeps ``1e-4``. A step cap of 40 ps instead of 20 ps saved 12% on one sample.

@@ -28,9 +28,10 @@ SHORTEST = 0.75   # Metal2 to Metal4 pieces of at least 0.144 um2
 # The DP, Q and CDP half is drawn on the left and mirrored onto the right with its nets renamed
 PAIRS = [("DP", "DN"), ("Q", "QB"), ("VLP", "VLN"), ("CDP", "CDN"), ("QI", "QIB"), ("QN", "QBN"),
          ("QD", "QBD"), ("TRIM5B", "TRIM5"), ("INP", "INN")]
-PAIRS += [(f"TP{k}", f"TN{k}") for k in range(5)]
-PAIRS += [(f"ENP{k}", f"ENN{k}") for k in range(5)]
-PAIRS += [(f"X1P{k}", f"X1N{k}") for k in range(5)]
+BITS = [0, 1, 2, 3, 4, "H"]  # the trim bits' lines, H for the half unit
+PAIRS += [(f"TP{k}", f"TN{k}") for k in BITS]
+PAIRS += [(f"ENP{k}", f"ENN{k}") for k in BITS]
+PAIRS += [(f"X1P{k}", f"X1N{k}") for k in BITS]
 MIRROR = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 
@@ -303,25 +304,29 @@ def pack(drawing, start, gap, row, devices, side):
 
 
 # Trim array rows, bottom first: (bit, units) groups, each group one PCell whose fingers are the units.
-# The bit-4 rows lie either side of the bit-3 row, so that their centroids coincide.
-ARRAY_ROWS = [[(4, 8)], [(3, 8)], [(4, 8)], [(2, 4), (1, 2), (0, 1)]]
+# The bit-4 rows lie either side of the bit-3 row, so that their centroids coincide. The half unit ends the
+# bottom row, so that its line runs down to its track past no other row.
+ARRAY_ROWS = [[(4, 8), ("H", 1)], [(3, 8)], [(4, 8)], [(2, 4), (1, 2), (0, 1)]]
 ARRAY_PITCH = 1.8
-UNIT_W, UNIT_L = 0.19, 0.34
+UNIT_W, UNIT_L, HALF_L = 0.19, 0.34, 0.21
 # Metal2 line of each bit down to its trim track, and of the D line up, from the first group's left edge
-BIT_LINES = {4: 0.5, 3: 1.5, 2: 2.5, 1: 4.5, 0: 6.45}
+BIT_LINES = {4: 0.5, 3: 1.5, 2: 2.5, 1: 4.5, 0: 6.45, "H": 7.415}
 D_LINE = 5.4
 
 
-def unit_cell(drawing, units):
-    cell, shape = drawing.pcell("nmos", w=f"{UNIT_W * units:.2f}u", l=f"{UNIT_L}u", ng=str(units))
+def unit_cell(drawing, units, bit=None):
+    length = HALF_L if bit == "H" else UNIT_L
+    cell, shape = drawing.pcell("nmos", w=f"{UNIT_W * units:.2f}u", l=f"{length}u", ng=str(units))
     return cell, shape
 
 
 def trim_array(drawing, inner_tie, y0, below, above, side):
-    """The 31 units of one side, gates on DP, with a dummy at both ends of every row and ties beside them."""
+    """The 31 units and the half unit of one side, gates on DP, with a dummy at both ends of every row and ties
+    beside them."""
     dummy, dummy_shape = unit_cell(drawing, 1)
     dummy_width = dummy_shape["active"][2]
-    widths = [sum(unit_cell(drawing, units)[1]["active"][2] + 0.4 for _, units in row) - 0.4 for row in ARRAY_ROWS]
+    widths = [sum(unit_cell(drawing, units, bit)[1]["active"][2] + 0.4 for bit, units in row) - 0.4
+              for row in ARRAY_ROWS]
     groups_x = inner_tie - 0.5 - dummy_width - 0.3 - max(widths)
     outer_tie = groups_x - 0.3 - dummy_width - 0.5 - 0.78
     lines = defaultdict(list)
@@ -331,7 +336,7 @@ def trim_array(drawing, inner_tie, y0, below, above, side):
         x = groups_x
         fingers = []
         for bit, units in row:
-            cell, shape = unit_cell(drawing, units)
+            cell, shape = unit_cell(drawing, units, bit)
             drawing.place(cell, x, uy, side)
             net = f"TP{bit}"
             for b in shape["metal"]:
@@ -427,22 +432,22 @@ def decap(drawing, x, y, channel, side):
 
 def build():
     d = Drawing()
-    enables = [f"ENP{k}" for k in range(5)] + [f"ENN{k}" for k in range(5)]
-    lines = [f"TP{k}" for k in range(5)] + [f"TN{k}" for k in range(5)]
-    complements = [f"T{k}B" for k in range(5)] + ["TRIM5B"]
+    enables = [f"ENP{k}" for k in BITS] + [f"ENN{k}" for k in BITS]
+    lines = [f"TP{k}" for k in BITS] + [f"TN{k}" for k in BITS]
+    complements = [f"T{k}B" for k in range(5)] + ["TRIM5B", "THB"]
 
     # Channels and rows, from the bottom
     c0 = Channel(0.0, [["VSS"], enables + lines + complements])
     r1 = Row(c0.top + 0.75, True, c0, None)
     c1 = Channel(r1.edge + 0.8 + 0.34 + 0.5,
-                 [["T0B"], ["T1B"], ["T2B"], ["T3B"], ["T4B"], ["TRIM5B"], ["TRIM5"],
-                  enables + [f"TRIM{k}" for k in range(5)]])
+                 [["T0B"], ["T1B"], ["T2B"], ["T3B"], ["T4B"], ["THB"], ["TRIM5B"], ["TRIM5"],
+                  enables + [f"TRIM{k}" for k in range(5)] + ["TRIMH"]])
     r1.gate_channel = c1
     r2 = Row(c1.top + 0.5 + 0.6 + 0.34, False, None, c1)
     c2 = Channel(r2.edge + 0.25 + 0.5,
-                 [["VDD"], [f"X1P{k}" for k in range(5)] + [f"X1N{k}" for k in range(5)], enables + complements,
-                  [], ["TP0", "TN0"], ["TP1", "TN1"], ["TP2", "TN2"], ["TP3", "TN3"], ["TP4", "TN4"], [],
-                  ["VSS"]])
+                 [["VDD"], [f"X1P{k}" for k in BITS] + [f"X1N{k}" for k in BITS], enables + complements,
+                  [], ["TP0", "TN0"], ["TP1", "TN1"], ["TP2", "TN2"], ["TP3", "TN3"], ["TP4", "TN4"],
+                  ["TPH", "TNH"], ["VSS"]])
     local = 2  # track of c2 that holds the pieces between the two trim drivers' outputs
     r2.sd_channel = c2
 
@@ -461,34 +466,36 @@ def build():
     pair_row.gate_channel = inputs
     channels = [c0, c1, c2, c3, inputs, tail_gate]
 
-    # Trim decode at the centre, TRIM5's inverter last
-    for i in range(6):
-        x = (i - 2.5) * 1.1
-        bit, out = (f"TRIM{i}", f"T{i}B") if i < 5 else ("TRIM5", "TRIM5B")
+    # Trim decode at the centre, TRIM5's and TRIMH's inverters last
+    decode = [(f"TRIM{i}", f"T{i}B") for i in range(5)] + [("TRIM5", "TRIM5B"), ("TRIMH", "THB")]
+    for i, (bit, out) in enumerate(decode):
+        x = (i - 3) * 1.1
         d.device("nmos", 0.15, 0.13, 1, None, r1, ["VSS", out], bit, centre=x)
         d.device("pmos", 0.3, 0.13, 1, None, r2, ["VDD", out], bit, centre=x)
         d.spine(out, x + 0.285, [c0, c1, c2])
         d.label(bit, METAL3, x, c1.y(bit))
 
     # Trim drivers: NOR of the bit's complement and the side select, then an inverter; x is the NOR's
-    # first gate
+    # first gate. The half unit's driver stands innermost, so that THB and its select, the other side's, stay
+    # short.
     for side in (1, -1):
-        d.tie("ptap1", -4.975, r1, "VSS", side)
-        d.tie("ntap1", -5.085, r2, "VDD", side)
-        for k in range(5):
-            x = -8.59 - 3.3 * k
+        d.tie("ptap1", -5.25, r1, "VSS", side)
+        d.tie("ntap1", -5.36, r2, "VDD", side)
+        for slot, k in enumerate(["H", 0, 1, 2, 3, 4]):
+            x = -8.59 - 3.3 * slot
             enable, line, middle = f"ENP{k}", f"TP{k}", f"X1P{k}"
-            d.device("nmos", 0.15, 0.13, 1, None, r1, ["VSS", enable], f"T{k}B", side, centre=x)
-            d.device("nmos", 0.15, 0.13, 1, None, r1, [enable, "VSS"], "TRIM5B", side, centre=x + 1.1)
+            bit, select = (f"T{k}B", "TRIM5B") if k != "H" else ("THB", "TRIM5")
+            d.device("nmos", 0.15, 0.13, 1, None, r1, ["VSS", enable], bit, side, centre=x)
+            d.device("nmos", 0.15, 0.13, 1, None, r1, [enable, "VSS"], select, side, centre=x + 1.1)
             d.device("nmos", 0.8, 0.13, 1, None, r1, ["VSS", line], enable, side, centre=x + 2.2)
-            d.device("pmos", 0.6, 0.13, 1, None, r2, ["VDD", middle], f"T{k}B", side, centre=x)
-            d.device("pmos", 0.6, 0.13, 1, None, r2, [middle, enable], "TRIM5B", side, centre=x + 1.1)
+            d.device("pmos", 0.6, 0.13, 1, None, r2, ["VDD", middle], bit, side, centre=x)
+            d.device("pmos", 0.6, 0.13, 1, None, r2, [middle, enable], select, side, centre=x + 1.1)
             d.device("pmos", 0.6, 0.13, 1, None, r2, ["VDD", line], enable, side, {line: local}, centre=x + 2.2)
             d.spine(enable, x + 1.355, [c0, c1, c2], side)
             d.spine(line, x + 2.455, [c0, (c2, local), c2], side)
-        d.tie("ptap1", -23.505, r1, "VSS", side)
-        d.tie("ntap1", -24.125, r2, "VDD", side)
-    d.rect(NWELL, -24.5, r2.edge - 1.4, 24.5, r2.edge + 0.4)
+        d.tie("ptap1", -26.805, r1, "VSS", side)
+        d.tie("ntap1", -27.425, r2, "VDD", side)
+    d.rect(NWELL, -27.8, r2.edge - 1.4, 27.8, r2.edge + 0.4)
 
     # Input pair, common centroid with dummies, and the tail at the centre
     dummy = ("nmos", 1.5, 0.25, 1, ["VSS", "VSS"], "VSS")

@@ -1,7 +1,7 @@
 * Column 0 of tuplatch with its timing, write driver and sense amplifier, for calibration and offset benches
 * Word lines are held at VSS, so the cells only load and leak. Columns 1 to 3 keep their precharge and wire.
 
-.subckt tuplatch_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT BL0 BLB0
+.subckt tuplatch_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT BL0 BLB0
 + VDD VDDSA VSS
 
 xtiming CLK CAL WE PREB EQB WLEN SE SEB WEP VDD VSS timing
@@ -32,7 +32,7 @@ xpre3 BL3 BLB3 PREB EQB VDD precharge
 
 xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 BLM BLBM VDD VSS colmux
 xwrite BLM BLBM DIN WEP VDD VSS write_driver
-xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDDSA VSS sense_amp
+xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDDSA VSS sense_amp
 
 * wire loads, as in the whole read path
 CBL0 BL0 VSS 8f

@@ -2,7 +2,7 @@
 
 .subckt ctrl_cosim CLK RST_N A_ROW0 A_ROW1 A_ROW2 A_ROW3 A_COL0 A_COL1 WE DIN DOUT
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
-+ CS0 CS1 CS2 CS3 CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 READY Q WR_EN WR_DATA VDDB VSS
++ CS0 CS1 CS2 CS3 CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH READY Q WR_EN WR_DATA VDDB VSS
 
 * Input threshold
 * The receivers compare each input with half of VDDB, taken from this divider, so that the
@@ -21,7 +21,7 @@ ARECEIVE [%vd(DOUT HALF) %vd(DIN HALF) %vd(WE HALF) %vd(A_COL1 HALF) %vd(A_COL0 
 * Logic
 * The model's delay stands for the registers' clock-to-output time.
 ALOGIC [dout_d din_d we_d a_col1_d a_col0_d a_row3_d a_row2_d a_row1_d a_row0_d rst_n_d clk_d]
-+ [wr_data_d wr_en_d q_d ready_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d
++ [trimh_d wr_data_d wr_en_d q_d ready_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d
 + cs3_d cs2_d cs1_d cs0_d row15_d row14_d row13_d row12_d row11_d row10_d row9_d row8_d
 + row7_d row6_d row5_d row4_d row3_d row2_d row1_d row0_d]
 + ctrl_logic
@@ -31,10 +31,10 @@ ALOGIC [dout_d din_d we_d a_col1_d a_col0_d a_row3_d a_row2_d a_row1_d a_row0_d 
 * Output levels
 * The high level is the top of the supply range, so no buffer input ever sits below its own
 * VDDB and the buffers draw no static current at any corner.
-ADRIVE [wr_data_d wr_en_d q_d ready_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d
+ADRIVE [trimh_d wr_data_d wr_en_d q_d ready_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d
 + cs3_d cs2_d cs1_d cs0_d row15_d row14_d row13_d row12_d row11_d row10_d row9_d row8_d
 + row7_d row6_d row5_d row4_d row3_d row2_d row1_d row0_d]
-+ [wr_data_l wr_en_l q_l ready_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l cal_l
++ [trimh_l wr_data_l wr_en_l q_l ready_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l cal_l
 + cs3_l cs2_l cs1_l cs0_l row15_l row14_l row13_l row12_l row11_l row10_l row9_l row8_l
 + row7_l row6_l row5_l row4_l row3_l row2_l row1_l row0_l]
 + ctrl_driver
@@ -68,6 +68,7 @@ XBTRIM2 TRIM2 trim2_l VDDB VSS sg13g2_buf_2
 XBTRIM3 TRIM3 trim3_l VDDB VSS sg13g2_buf_2
 XBTRIM4 TRIM4 trim4_l VDDB VSS sg13g2_buf_2
 XBTRIM5 TRIM5 trim5_l VDDB VSS sg13g2_buf_2
+XBTRIMH TRIMH trimh_l VDDB VSS sg13g2_buf_2
 XBREADY READY ready_l VDDB VSS sg13g2_buf_2
 XBQ Q q_l VDDB VSS sg13g2_buf_2
 XBWR_EN WR_EN wr_en_l VDDB VSS sg13g2_buf_2

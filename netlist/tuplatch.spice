@@ -2,7 +2,7 @@
 * Wire loads here are estimates at 0.2 fF/um of routed metal; the leaf blocks hold none.
 
 .subckt tuplatch CLK ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
-+ CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDD VDDSA VSS
++ CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDD VDDSA VSS
 
 * clock phases and sense enable
 xtiming CLK CAL WE PREB EQB WLEN SE SEB WEP VDD VSS timing
@@ -40,7 +40,7 @@ xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 BLM BLBM VDD VSS colmux
 xwrite BLM BLBM DIN WEP VDD VSS write_driver
 
 * sense amplifier on its own supply pin, so that its share of the read energy can be measured
-xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VDDSA VSS sense_amp
+xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDDSA VSS sense_amp
 
 * wire loads
 * PREB and EQB run across four columns (15 um), WLEN along sixteen drivers (40 um), SE to the amplifier (10 um)
