@@ -469,46 +469,46 @@ the design's sigma of 8 mV no draw reaches the ends of the trim range; a second 
      - above 3 mV
      - codes at +/-31
    * - tt
-     - 1.58
+     - 0.79
      - 0
      - 9.32
      - 1
      - 1
-     - 3, 1
+     - 3, 2
    * - ss_cold
-     - 1.15
+     - 0.59
      - 0
      - 23.84
      - 23
      - 29
-     - 27, 19
+     - 28, 22
    * - ff_hot
-     - 2.29
+     - 1.17
      - 0
-     - 2.29
+     - 1.16
      - 0
      - 0
      - 0, 0
    * - sf_cold
-     - 1.20
+     - 0.60
      - 0
      - 20.95
      - 17
      - 22
-     - 18, 16
+     - 20, 16
    * - fs_hot
-     - 2.14
+     - 1.10
      - 0
-     - 2.14
+     - 1.10
      - 0
      - 0
      - 0, 0
 
-Residuals are in mV and counts of 2,000. With 8 mV no residual exceeds one step of the trim. The misses of the
-16 mV set are offsets beyond the trim's reach at the slow corners (35 mV at ss_cold in the model), where the
-code saturates at +31 or -31 as it should. The model's residual leaves out what the transistor row adds: the
-change of the trim's effect between calibration and read, the carry and noise, which take the worst of 16
-extracted samples to 4.13 mV at ff_hot.
+Residuals are in mV and counts of 2,000 (``make records`` of 26 December 2026, with the search rounding). With
+8 mV no residual exceeds half a step of the trim. The misses of the 16 mV set are offsets beyond the trim's reach
+at the slow corners (35 mV at ss_cold in the model), where the code saturates at +31 or -31 as it should. The
+model's trim is linear, so it leaves out what the transistor row adds: a local step near code 0 that is larger
+than the average, the change of the trim's effect between calibration and read, the carry and noise.
 
 .. figure:: residual_model.png
 
