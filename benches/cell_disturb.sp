@@ -18,6 +18,7 @@ XMUX bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 0 0 0 blm blbm vdd 0 colmux
 CWBLM blm 0 3f
 CWBLBM blbm 0 3f
 XWD blm blbm 0 0 vdd 0 write_driver
+XCMS blm blbm preb 0 vdd 0 cm_step
 
 * controls through 1 kOhm, precharge until 2.5 ns, word line from 2.6 ns to 4.1 ns
 VPRE prebs 0 pwl(0 0 2.5n 0 2.55n {vdd} 5n {vdd} 5.05n 0)

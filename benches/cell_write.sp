@@ -54,6 +54,7 @@ xpre2 bl2 blb2 preb eqb vdd precharge
 xpre3 bl3 blb3 preb eqb vdd precharge
 xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 0 0 0 blm blbm vdd 0 colmux
 xwrite blm blbm din wep vdd 0 write_driver
+xcms blm blbm preb cal vdd 0 cm_step
 xsa blm blbm se seb 0 0 0 0 0 0 0 dout vdd 0 sense_amp
 CDOUT dout 0 10f
 

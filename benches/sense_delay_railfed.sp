@@ -44,6 +44,7 @@ xpre3 BL3 BLB3 PREB EQB VDD precharge
 
 xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CS0 CS1 CS2 CS3 BLM BLBM VDD VSS colmux
 xwrite BLM BLBM DIN WEP VDD VSS write_driver
+xcms BLM BLBM PREB CAL VDD VSS cm_step
 xsa BLM BLBM SE SEB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT VDDSA VSS sense_amp_railfed
 
 * wire loads, as in the whole read path

@@ -44,9 +44,11 @@ Pins
      - out
      - The sense amplifier's decision (10 fF load). Pulled low as SE rises and high once the latch decides 1,
        then held from the end of the access through the next precharge.
-   * - VDD, VDDSA, VSS
+   * - VDD, VDDT, VDDSA, VSS
      - supply
-     - Array and timing supply, sense amplifier supply, ground.
+     - Column supply (array, word-line drivers, precharge, mux, write driver, common-mode step), timing block
+       supply, sense amplifier supply, ground. The three supplies are separate pins so that the read energy can
+       be split among them.
 
 Between the logic and the read path run ROW[15:0] and CS[3:0] (one-hot), CAL, WR_EN, WR_DATA,
 TRIM[5:0] and TRIMH.
@@ -70,7 +72,9 @@ an input within a fraction of a millivolt of the trip point at ss_cold the latch
 changes in the first 0.2 ns of the precharge, after the logic has sampled it.
 
 After reset release the logic raises CAL for seven cycles. CAL holds the equalizer on and the word lines off,
-so the amplifier sees column 0's bitlines shorted at the read's common mode. The first decision sets the
+so the amplifier sees column 0's bitlines shorted together. As PREB ends each precharge in calibration, a step
+through two small capacitors lowers both sense nodes by about half a split, so the search runs at a read's
+common mode, where the trim's effect is what a read will see. The first decision sets the
 trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. During those five the logic also asserts TRIMH,
 which adds a half-size trim unit on the side opposite the trim. A bit is kept only while the offset still
 exceeds the code less half a step, so the search ends at the code nearest the offset rather than the one below
@@ -135,8 +139,8 @@ Modes
      - No word line opens, TRIM is 0, CAL and READY are low. SE still fires every cycle.
    * - calibration
      - RST_N released
-     - CAL high for seven cycles: equalizer held on, word lines off, one decision a cycle sets TRIM. TRIMH is
-       high for the last five, so the search rounds.
+     - CAL high for seven cycles: equalizer held on, word lines off, the sense nodes stepped down to a read's
+       common mode, one decision a cycle sets TRIM. TRIMH is high for the last five, so the search rounds.
    * - normal
      - READY high
      - Requests are registered and served; TRIM is frozen until the next reset. Requests made before READY are

@@ -334,7 +334,8 @@ looked at four causes in scratch runs at ff_hot on the extracted amplifier.
 - The calibration's common mode. The equalized bitlines float 26 mV above VDD when SE rises in calibration
   (PREB's edge lifts them), and the residual bench bisects 55 mV below VDD. Sample 2 read 4.10 mV bisected at the
   calibration's common mode, against 4.13 mV at the read's, so this is not why it missed. For a sample with a
-  code of -2 the trip point moved by 2.3 mV between the two, so the common mode does shift trimmed samples.
+  code of -2 the trip point moved by 2.3 mV between the two, so the common mode does shift trimmed samples
+  (see the note on the calibration's common mode below).
 - Shorted against floating inputs. With the equalizer released in calibration as in a read, sample 2 still ended
   at code 0.
 - The step back at the carry into TRIM4 is an overlap, which the search tolerates (see the note on it), and it
@@ -361,3 +362,51 @@ Looser tolerance for a faster residual bench
 ``residual_offset`` takes about 47 s of CPU a sample at tt. With ``reltol=1e-3`` instead of ``1e-4`` it took 33 s,
 but the offsets of the 16 samples at ff_hot moved by up to 0.47 mV, twice the bisection's bracket, so the bench
 keeps ``1e-4``. A step cap of 40 ps instead of 20 ps saved 12% on one sample.
+
+Word-line enable into every row
+-------------------------------
+
+With the supplies split, ``read_energy`` put 305 fJ of the 583 fJ read in the timing block, and the largest node was
+the word-line enable: WLEN reached a NAND input in each of the sixteen word-line drivers every cycle, through a
+4/2.5 um inverter. The drivers now take an active-low enable WLENB through a pass gate that ROW opens, so WLENB
+sees the junctions of fifteen closed pass gates and the driver gate of one row, and the timing block's NAND
+drives it directly. ROW is static through the access, so the local inverter that makes its complement switches
+only when the row changes. A lighter clock stage (CLKB drives 7.4 um of gate instead of 11.9 um), a smaller
+sense chain and half-width precharge pull-ups took the read to 469.9 fJ at tt (``read_energy`` on the schematic,
+26 December 2026): 206 fJ in the timing block, 78 fJ in the column and 186 fJ in the amplifier.
+
+The shorter path to the word line left the read kill without enough delay, and several ways of making it up
+failed. A kill taken from the sense chain's last stage through the window gate ended the word line 145 ps after
+SE at tt and 247 ps at ss_cold, and the longer bitline swing cost 40 fJ of precharge. A kill from the chain's slow
+stage in a three-input gate put three NMOS in series, which took the word line to 0.395 ns after the CLK fall at
+ss_cold, and the slow edge ended it together with SE at sf_cold. A narrower NAND to delay the word line made it
+late at ss_cold (0.367 ns) and ended the read 15 ps before SE at sf_cold. A long-channel slow stage in place of the
+MOS capacitor delayed tt and ff_hot more than sf_cold, which is the wrong tracking for a chain set at sf_cold.
+The kill is now a minimum inverter on the chain's first stage, two gates after CLKB, which ends the read's word
+line 53 ps after SE at tt and 19.7 ps at ff_hot (``timing_phases``). Taking the write pulse's clock from the
+window's first stage instead of CLKB also failed, because WEP then rose 130 ps after the word line.
+
+We did not isolate the column from the amplifier after the decision. Measured with a precharge supply of its own
+on each column, the selected column cost 14.4 fJ a read and an unselected one 11.0 fJ, so the amplifier's kick
+costs only about 3.4 fJ: most of the charge that it pulls off the bitlines flows back when the D nodes reset. An
+isolation switch with its control would cost at least 7 fJ.
+
+Calibration above the read's common mode
+----------------------------------------
+
+With the energy changes merged, the samples were drawn afresh, and one at ff_hot ended at code -6 with a residual
+of 5.21 mV, over the specification's 5 mV (``residual_offset``, sample 2, 26 December 2026). Bisected at the
+calibration's own common mode, 19 mV above VDD, the same sample read 0.30 mV. The trim's effect on the trip point
+depends on the inputs' common mode, and a code of 6 moved it by about 5 mV between the calibration's common mode
+and the read's, 81 mV lower. A read's bitlines are about half a split below their precharged level when SE rises,
+while the equalized bitlines of the calibration stay at it. A copy of the bench that put the bisection's common
+step onto the bitlines during the search too brought that sample to 2.70 mV.
+
+The column now has a common-mode step (``cm_step``): a 3.4 fF MIM capacitor on each of BLM and BLBM, whose
+bottom plate is held high through the precharge in calibration and falls as PREB ends it, so both sense nodes
+drop together by about half a split. In normal mode the plates stay low, so the capacitors only load the sense
+nodes, which costs about 6% of the split. The equalizer shorts any difference that the two capacitors' mismatch
+could inject. At 1.6 um the capacitors took the calibration 68 to 70 mV below VDD against 59 mV in the
+bisection, and at 1.5 um 60 to 64 mV at ff_hot and 68 to 71 mV at fs_hot. The worst residual is then 1.87 mV at
+ff_hot and 2.29 mV at fs_hot (16 samples each, scratch copy of the residual bench that also prints the
+calibration's common mode, 26 December 2026).

@@ -393,3 +393,73 @@ of that reading). The first two rows below came from the runs themselves.
        the other value before a case.
      - A test of two 1s in a row checks the dip and the rise against the equations.
      - tests/test_logic.py (tests/cases/model/tb_dip.sv).
+
+Review of the signed-off design
+-------------------------------
+
+A review of the design that first signed off found its thinnest margins and a part that had never been judged,
+and a reading of the plan beyond the specification added five cases. The rows below are those that the margins
+work closes. R8.3 (the trim frozen while the temperature moves), R8.6 (the amplifier's floor plan), P8.3 and P8.4
+belong to the recalibration mode and the drawn column, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8.1
+     - thin margin on the read energy row
+     - ``read_energy`` gave 583.2 fJ of 600 fJ at tt, about 300 fJ of it in the timing block and 122 fJ of that
+       in WLEN reaching sixteen NAND inputs every cycle.
+     - Each word-line driver passes an active-low enable through a gate that its row opens, so the enable sees
+       one driver's gate. Lighter clock stage and timing nodes, half-width precharge pull-ups. The timing block
+       has a supply of its own, so the bench prints its share beside the column's and the amplifier's.
+     - ``read_energy`` at tt prints ``energy_timing_fj``, ``energy_column_fj`` and ``energy_sa_fj``; row
+       ``read_energy_reserve`` (at most 480 fJ).
+   * - R8.2
+     - misses the stretch row of the residual offset
+     - 4.13 mV at ff_hot and 3.98 mV at fs_hot. The samples that missed ended at magnitude 0 or 1, where the
+       trim's local step is about 4.4 mV on the bitlines at ff_hot, against the 2.26 mV average, and the
+       search truncated. The calibration's common mode moved a trimmed sample's trip point by up to 2.3 mV,
+       the shorted inputs and the carry into TRIM4 did not explain the misses.
+     - Rounding: a half-size unit on each D node, which TRIMH enables on the side opposite the trim during the
+       magnitude search only.
+     - Row ``residual_offset_stretch`` at every corner; tests/rtl/tb_ctrl.sv and ``logic_bench`` expect the
+       nearest code; the mutants ``half_step_never`` and ``half_step_through_ready`` in tests/rtl/test_ctrl.py.
+   * - R8.4
+     - the bit cell is not signed off under mismatch
+     - The checkerboard runs nominal cells, and the cell's SNM, write and disturb benches were nominal and in no
+       row.
+     - Rows with 16 mismatch samples: read SNM at fs_hot and ff_hot and the write through the product's timing
+       at sf_cold, each held at its mean less 5.7 sigma by a goal; read disturb at fs_hot.
+     - Rows ``cell_read_snm_fs_hot``, ``cell_read_snm_ff_hot``, ``cell_write_spare`` with their sigma rows and
+       goals, ``cell_write_errors``, ``cell_read_flips``, ``cell_disturb_margin``.
+   * - R8.5
+     - CI past its time on a two-core machine
+     - A closing note summed 8,336 s of simulation from run times, while a whole ``.ci/run`` measured 19,221 s of
+       user CPU beside other load.
+     - ``.ci/run`` prints its own CPU time (user and system of the shell and all it waited for) after each stage
+       and at its end, and every run prints its own CPU time, which ``tuplatch.cpu_report`` sums by bench.
+     - The CPU time that ``.ci/run`` prints; tests/test_cpu_report.py.
+   * - P8.1
+     - breaks a write at sf_cold or the trim's reach on the bitlines
+     - An isolation of the column at SE cuts a write, which needs 0.22 ns of its pulse while SE comes about
+       0.19 ns after the word line, and inputs cut from the bitlines take a larger kick.
+     - No isolation was built: with a precharge supply per column the kick costs only about 3.4 fJ a read, less
+       than a switch and its control, because most of its charge returns when the D nodes reset.
+     - ``cell_write_spare`` and the checkerboard at sf_cold; ``trim_reach_column``.
+   * - P8.2
+     - the drawn column would miss a row that was met
+     - 480 fJ and the cell rows met on wire estimates leave nothing for longer drawn bitlines and word lines.
+     - 480 fJ on today's estimates is the floor of the reserve, met with the estimates of the plan.
+     - Row ``read_energy_reserve``; the cell rows and goals above.
+   * - P8.5
+     - CI past its time on two cores
+     - The whole sign-off must stay within 10,000 s of CPU as ``.ci/run`` prints it, while rows are added.
+     - The CPU time is printed by the shell, not summed from run times, and each bench's share is in the
+       datasheet.
+     - The CPU time that ``.ci/run`` prints.
