@@ -53,5 +53,6 @@ echo "c_bl_read_ff = $&c_bl_read_ff"
 echo "c_blm_ff = $&c_blm_ff"
 echo "r_mux_ohm = $&r_mux_ohm"
 echo "tau_mux_ps = $&tau_mux_ps"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

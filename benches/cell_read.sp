@@ -19,5 +19,6 @@ let i_read_ua = iread*1e6
 let q_read_mv = qmax*1e3
 echo "i_read_ua = $&i_read_ua"
 echo "q_read_mv = $&q_read_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

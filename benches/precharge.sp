@@ -40,5 +40,6 @@ let t_restore_bl_ns = t_bl*1e9
 let t_restore_blm_ns = t_blm*1e9
 echo "t_restore_bl_ns = $&t_restore_bl_ns"
 echo "t_restore_blm_ns = $&t_restore_blm_ns"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

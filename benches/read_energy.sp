@@ -27,5 +27,6 @@ echo "energy_fj = $&energy_fj"
 echo "energy_timing_fj = $&energy_timing_fj"
 echo "energy_column_fj = $&energy_column_fj"
 echo "energy_sa_fj = $&energy_sa_fj"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

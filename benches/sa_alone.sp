@@ -41,5 +41,6 @@ end
 echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
 echo "t_se_dout_ns = $&t_se_dout_ns"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -113,5 +113,6 @@ echo "t_wep_end_ns = $&t_wep_end_ns"
 echo "wep_after_wl_ps = $&wep_after_wl_ps"
 echo "t_se_cal_ns = $&t_se_cal_ns"
 echo "wl_cal_mv = $&wl_cal_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

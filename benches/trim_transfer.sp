@@ -194,5 +194,6 @@ echo "lsb_neg_mv = $&lsb_neg_mv"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "monotonic = $&monotonic"
 echo "wide_searches = $&wide_searches"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -43,5 +43,6 @@ echo "wl_rise_ps = $&wl_rise_ps"
 echo "wl_fall_ps = $&wl_fall_ps"
 echo "wlen_to_wl_ps = $&wlen_to_wl_ps"
 echo "wl_idle_mv = $&wl_idle_mv"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -75,5 +75,6 @@ echo "write_spare_pct = $&write_spare_pct"
 let half_select_flips = (h01 lt $&vddc/2) + (h02 gt $&vddc/2) + (h03 lt $&vddc/2) + (h11 lt $&vddc/2) + (h12 gt $&vddc/2) + (h13 lt $&vddc/2)
 echo "write_errors = $&write_errors"
 echo "half_select_flips = $&half_select_flips"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -97,3 +98,38 @@ def test_own_cpu_counts_a_waited_child():
     subprocess.run([sys.executable, "-c", BURN.split("sys.stdout")[0]], check=True, timeout=60)
     grown = cpu_report.own_cpu_s() - before
     assert 0.9 <= grown <= 1.6
+
+
+def configured_decks():
+    """Every deck that a [[bench]] of a sign-off configuration names."""
+    decks = set()
+    for config in (ROOT / "signoff").rglob("*.toml"):
+        decks.update(re.findall(r'^deck = "([^"]+)"', config.read_text(), re.MULTILINE))
+    return sorted(decks)
+
+
+def prints_cpu_time(deck, seen=None):
+    """A deck prints cpu_s if it or a file that it includes runs benches/cpu_time.sh."""
+    seen = seen or set()
+    text = (ROOT / deck).read_text()
+    if "shell sh $ROOT/benches/cpu_time.sh" in text:
+        return True
+    seen.add(deck)
+    included = re.findall(r"^\.include \$ROOT/(\S+)", text, re.MULTILINE)
+    return any(prints_cpu_time(name, seen) for name in included if name not in seen and name.startswith("benches/"))
+
+
+def test_every_configured_deck_prints_its_cpu_time():
+    decks = configured_decks()
+    assert len(decks) > 10
+    missing = [deck for deck in decks if not prints_cpu_time(deck)]
+    assert missing == []
+
+
+def test_a_deck_without_the_line_is_found(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    write(tmp_path / "benches/plain.sp", "title\n.control\nrun\n.endc\n.end\n")
+    write(tmp_path / "benches/outer.sp", "title\n.include $ROOT/benches/inner.inc\n.end\n")
+    write(tmp_path / "benches/inner.inc", ".control\nshell sh $ROOT/benches/cpu_time.sh\n.endc\n")
+    assert not prints_cpu_time("benches/plain.sp")
+    assert prints_cpu_time("benches/outer.sp")
