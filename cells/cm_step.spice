@@ -7,7 +7,9 @@ XMCIP CALB CAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMCIN CALB CAL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSPA CMSP PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMSPB CMS CALB CMSP VDD sg13_lv_pmos w=0.6u l=0.13u
-XMSNA CMS PREB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Wide, so the step has landed well ahead of SE and the equalizer has time to short what the two capacitors'
+* mismatch puts between the sense nodes (0.3 um left a tenth of the step for the decision at ff_hot).
+XMSNA CMS PREB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMSNB CMS CALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * step capacitors

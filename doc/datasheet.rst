@@ -193,9 +193,9 @@ Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026, with the sense amplifier extracted from its layout and the other blocks on the schematic.
-Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_cold (1.08 V, -40 C), fs_hot
-(1.32 V, 125 C).
+26 December 2026 on the design with the margins work (commit dacc4ab), with the sense amplifier extracted from its
+layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
+125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
    :header-rows: 1
@@ -217,77 +217,76 @@ Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C), sf_c
      - 0
    * - smallest split at BLM/BLBM when SE rises, mV (``checkerboard``)
      - >= 80
-     - 139.8
-     - 124.1
-     - 149.3
-     - 116.3
-     - 157.2
+     - 147.2
+     - 126.5
+     - 138.3
+     - 96.8
+     - 165.8
    * - SE to DOUT, 80 mV, 10 fF, worst of TRIM 0, +31 and -31, ns (``sense_delay``)
      - <= 1.0
-     - 0.385
-     - 0.557
-     - 0.321
-     - 0.452
-     - 0.373
+     - 0.378
+     - 0.548
+     - 0.316
+     - 0.444
+     - 0.366
    * - residual offset after trim, worst of 16 samples, mV (``residual_offset``)
-     - <= 5
-     - 1.95
-     - 1.97
-     - 4.13
-     - 1.41
-     - 3.98
+     - <= 5 (stretch 3)
+     - 1.09
+     - 1.03
+     - 1.87
+     - 1.27
+     - 2.29
    * - trim range at TRIM +31 and -31, stiff inputs, mV (``trim_range``)
      - >= 30
-     - 63.8
-     - 42.0
-     - 96.8
-     - 44.5
-     - 92.1
+     - 62.8
+     - 41.3
+     - 95.6
+     - 43.8
+     - 90.7
    * - trim reach with the inputs on the bitlines, mV (``sense_delay``)
      - >= 30
-     - 48.3
-     - 34.0
-     - 70.1
-     - 37.2
-     - 64.6
+     - 45.1
+     - 32.6
+     - 64.3
+     - 35.3
+     - 59.5
    * - calibration cycles, reset release to READY (``calibration``)
      - <= 64
      - 7
-     -
-     -
-     -
-     -
-   * - read energy per cycle, fJ; amplifier's share 188.3 fJ (``read_energy``)
-     - <= 600
-     - 583.2
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
+   * - read energy per cycle, fJ: timing block 208.1, column 78.5, amplifier 188.0 (``read_energy``)
+     - <= 600 (own row 480)
+     - 474.6
+     - 
+     - 
+     - 
+     - 
    * - model's SE to DOUT against the transistors', largest difference, % (``model_agreement``)
      - <= 15
-     - 3.93
-     - 4.13
-     - 2.08
-     - 3.53
-     - 2.42
+     - 3.99
+     - 4.45
+     - 2.48
+     - 3.61
+     - 2.52
 
 In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
-calibrated part reaches those codes only against an offset of its own; it lands between 79.4 and 80.3 mV past
-its reference. The worst case is a 1, which DOUT shows once the latch has decided. A 0 is on DOUT 0.06 to
-0.14 ns after SE, when SE pulls it low. The same 80 mV from zero at TRIM +31 and -31, which no row reads, is
-decided correctly at every corner (at most 0.58 ns), because the trim's reach with the inputs on the bitlines
-stays under 80 mV.
+calibrated part reaches those codes only against an offset of its own; it lands between 78.9 and 80.3 mV past
+its reference. The worst case is a 1, which DOUT shows once the latch has decided. A 0 is on DOUT shortly after
+SE, when SE pulls it low. The same 80 mV from zero at TRIM +31 and -31, which no row reads, is decided correctly
+at every corner (at most 0.57 ns), because the trim's reach with the inputs on the bitlines stays under 80 mV.
 
 The trim's reach depends on how its inputs are driven. ``trim_range`` drives them from sources through
 1 kOhm; on the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and
 with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
-row above. The residual offset's stretch goal of 3 mV is missed at ff_hot and fs_hot (4.13 and 3.98 mV), where
-one trim step is 2.1 to 2.3 mV with the inputs on the bitlines. The 80 samples' codes lie between -4 and +6.
+row above. The residual offset meets its stretch goal of 3 mV at every corner (worst 2.29 mV at fs_hot), because
+the search rounds and runs at a read's common mode. The 80 samples' codes lie between -7 and +5.
 
-The logic's rows, each run once: ``logic_bench`` 0 failures in 6891 checks, ``logic_reset`` 0 unknown outputs in
-9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.28 and 0.44 ns at the slow corner
-and 0.71 and 0.19 ns at the fast corner.
+The logic's rows, each run once: ``logic_bench`` 0 failures in 6974 checks, ``logic_reset`` 0 unknown outputs in
+9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.30 and 0.43 ns at the slow corner
+and 0.72 and 0.18 ns at the fast corner.
 
 Rows of the project's own:
 
@@ -300,28 +299,49 @@ Rows of the project's own:
      - Worst, where
    * - untrimmed offset sigma over 16 samples, mV (``sa_offset``)
      - <= 9 at tt
-     - 7.97 at tt; 6.60 at ss_cold and 6.72 at sf_cold (printed)
+     - 5.74 at tt; 4.49 at ss_cold and 4.51 at sf_cold (printed)
    * - split at SE for the weakest of 16 cells, mV (``cell_split``)
      - >= 80
-     - 99.6 at sf_cold
+     - 90.8 at sf_cold
    * - split at SE for a nominal cell, mV (``cell_split``)
      - <= 250
-     - 165.2 at fs_hot
+     - 175.5 at fs_hot
+   * - read energy per cycle at tt, fJ (``read_energy``)
+     - <= 480
+     - 474.6
    * - trip point after a 1 against after a 0, mV (``sa_hysteresis``)
      - <= 0.5
-     - 0.16 at ff_hot
+     - 0.12 at ff_hot
    * - input-referred noise, an estimate from .noise, uV (``sa_noise``)
      - <= 1000
      - 305 at ff_hot
+   * - offset the trim cancels with the inputs on the bitlines, mV (``sense_delay``)
+     - >= 30
+     - 32.6 at ss_cold
    * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
      - <= 2.5
      - 2.22
+   * - read SNM, mean less 3 sigma over 16 samples, mV (``cell_snm``)
+     - >= 0
+     - 140.5 at fs_hot (sigma 10.7), 142.9 at ff_hot (sigma 10.8)
+   * - read SNM, mean less 5.7 sigma (goals), mV
+     - >= 0
+     - 111.7 at fs_hot, 113.8 at ff_hot
+   * - share of the write pulse left after the cell flips, mean less 3 sigma, % (``cell_write``)
+     - >= 30
+     - 57.3 at sf_cold (sigma 1.23), 0 write errors
+   * - the same, mean less 5.7 sigma (goal), %
+     - >= 30
+     - 54.0
+   * - read disturb: cells flipped, and margin to the trip point, mV (``cell_disturb``)
+     - 0, >= 0
+     - 0 flips; 326.3 worst, 317.1 mean less 3 sigma, 289.2 mean less 5.7 sigma (goal), all at fs_hot
    * - the model's split at SE, nominal cell, mV (``model_agreement``)
      - >= 80
-     - 130.7 at sf_cold
+     - 126.6 at sf_cold
    * - the model's SE to DOUT, 80 mV, worst of TRIM 0, +31 and -31, ns (``model_agreement``)
      - <= 1.0
-     - 0.548 at ss_cold
+     - 0.542 at ss_cold
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
 estimate from ``.noise``. It repeats the amplifier's first stage with its sizes, biases it as early in a
@@ -331,7 +351,20 @@ integration. A sigma of at most 0.31 mV is small beside the 5 mV residual budget
 The untrimmed sigma over 16 samples moves by about a fifth from one set of draws to another, because each change
 of the extracted netlist draws the devices in another order. Three layouts of 25 and 26 December 2026 that
 differed only in wiring and in the trim units' width gave 5.6, 8.1 and 9.0 mV. The latch PMOS then went from
-1.2/0.13 to 1.8/0.2 um, which took its share from about 4.4 to 3.0 mV, and the row reads 8.0 mV.
+1.2/0.13 to 1.8/0.2 um, which took its share from about 4.4 to 3.0 mV, and the row read 8.0 mV. With the half
+units and the new buffer of TRIMH every device is drawn afresh again, and the row reads 5.74 mV.
+
+The cell's rows hold each margin at its mean less 5.7 sigma, through a row on the mean less 3 sigma and a goal
+that takes 2.7 sigma more from the row on sigma. We want a 64-bit block to lose at most 1 ppm to read stability
+and write together, 0.5 ppm to each, which is 7.8e-9 a cell or 5.65 sigma of a one-sided normal tail. A sigma
+from 16 samples is itself uncertain by about 18%, and the normal tail is taken on trust out to 5.7 sigma, which is
+optimistic for a write time that skews slow. The kit's mismatch model draws an independent threshold and current
+factor for each device, scaled by its area. It has no layout-dependent stress or well-proximity shift, which a
+dense cell drawn with logic rules will see, no narrow-width or line-edge variation beyond fixed offsets, no random
+telegraph noise (one trap moves a 0.15/0.13 um pull-up by several mV) and no ageing, where NBTI on the pull-up
+that holds a 1 for years erodes the read SNM and the write margin on one side. The cell is on the schematic until
+the column is drawn. Read disturb is worst at fs_hot: ff_hot gives a bump about 14 mV higher, but a trip point
+about 35 mV higher too.
 
 Decaps against the rail
 -----------------------
@@ -570,12 +603,13 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges that the
-five corners leave out (outside CI; the run of 26 December 2026 on the final design, the amplifier extracted from
-its layout, the other blocks on the schematic; 10.8 min on two cores). Every block worked at every crossing. An
-earlier run, before the write window was shortened, found one case that missed a block requirement, and it was
-mended: at ss process, 1.08 V and 125 C the write pulse ended 2.66 ns after the CLK fall, after CLK rose. The
-write window is now three long stages instead of five, and the case is the row ``write_end_slow_hot``, 2.22 ns
-in this run (``timing_phases`` runs at 125 C at every crossing for that row).
+five corners leave out (outside CI; the run of 26 December 2026 on the design with the margins work, the
+amplifier extracted from its layout, the other blocks on the schematic; 16.4 min on two cores beside other
+work). Every block worked at every crossing. An earlier run, before the write window was shortened, found one
+case that missed a block requirement, and it was mended: at ss process, 1.08 V and 125 C the write pulse ended
+2.66 ns after the CLK fall, after CLK rose. The write window is now three long stages instead of five, and the
+case is the row ``write_end_slow_hot``, 2.21 ns in this run (``timing_phases`` runs at 125 C at every crossing
+for that row).
 
 .. list-table::
    :header-rows: 1
@@ -591,67 +625,66 @@ in this run (``timing_phases`` runs at 125 C at every crossing for that row).
    * - ss, 1.32 V, -40 C
      - 84.6
      - 288
-     - 0.106
-     - 0.43
-     - 59.5
+     - 0.101
+     - 0.72
+     - 58.6
      - 0
    * - ss, 1.08 V, 125 C
      - 39.0
      - 211
-     - 0.225
-     - 0.66
-     - 56.5
-     - 0.04
+     - 0.219
+     - 1.12
+     - 55.8
+     - 0.039
    * - ff, 1.08 V, 125 C
      - 60.4
      - 173
-     - 0.128
-     - 0.43
-     - 72.4
-     - 0.08
+     - 0.130
+     - 0.72
+     - 71.5
+     - 0.039
    * - ff, 1.32 V, -40 C
      - 122.3
      - 251
-     - 0.062
-     - 0.31
-     - 75.0
-     - 0.04
+     - 0.063
+     - 0.50
+     - 74.1
+     - 0.039
    * - tt, res and cap wcs
      - 73.8
      - 237
-     - 0.114
-     - 0.45
-     - 63.5
+     - 0.111
+     - 0.75
+     - 62.6
      - 0
    * - tt, res and cap bcs
      - 73.8
      - 237
-     - 0.114
-     - 0.45
-     - 63.8
-     - 0
+     - 0.111
+     - 0.75
+     - 63.0
+     - 0.039
    * - ss, -40 C, cap bcs
      - 40.2
      - 248
-     - 0.235
-     - 0.60
-     - 42.0
-     - 0.04
+     - 0.224
+     - 1.00
+     - 41.5
+     - 0.078
    * - ff, 125 C, cap wcs
      - 101.9
      - 184
-     - 0.076
-     - 0.36
-     - 95.9
-     - 0.12
+     - 0.078
+     - 0.59
+     - 94.5
+     - 0.078
 
 Read current, read SNM, write time and precharge come from ``cell_read``, ``cell_snm``, ``write`` and
-``precharge`` (restore of BLM after a written 0). No read flipped a cell (``cell_disturb``), and the word line
-rose in at most 66 ps (``wl``).
+``precharge`` (restore of BLM after a written 0, now with pull-ups of half the former width). No read flipped a
+cell (``cell_disturb``, at least 337 mV of disturb margin), the word line rose in at most 79 ps (``wl``), and the
+read's word line ended at least 19.7 ps after SE (``timing_phases``, ff at 1.32 V and -40 C).
 
-Cell margins at their worst corners, from the same benches in the sign-off's corners: the read SNM is 181 mV at
-fs_hot, and a write at sf_cold flips the cell in 0.22 ns of the 1.0 ns write word line (``timing_phases``),
-78% of the pulse to spare.
+The cell's margins under mismatch are rows of their own (see below).
 
 Run times
 ---------

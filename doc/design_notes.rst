@@ -405,8 +405,28 @@ step onto the bitlines during the search too brought that sample to 2.70 mV.
 The column now has a common-mode step (``cm_step``): a 3.4 fF MIM capacitor on each of BLM and BLBM, whose
 bottom plate is held high through the precharge in calibration and falls as PREB ends it, so both sense nodes
 drop together by about half a split. In normal mode the plates stay low, so the capacitors only load the sense
-nodes, which costs about 6% of the split. The equalizer shorts any difference that the two capacitors' mismatch
-could inject. At 1.6 um the capacitors took the calibration 68 to 70 mV below VDD against 59 mV in the
+nodes, which costs about 6% of the split. The equalizer can short a difference that the two capacitors' mismatch
+injects only once the step has landed, so the step's pull-down is wide enough that it lands well ahead of SE.
+With a pull-down of 0.3 um a tenth of the step still came during the decision at ff_hot, and one plate 2% larger
+than the other (2.1 sigma of the pair) left 0.7 to 1.0 mV in the calibration. At 1.6 um the capacitors took the calibration 68 to 70 mV below VDD against 59 mV in the
 bisection, and at 1.5 um 60 to 64 mV at ff_hot and 68 to 71 mV at fs_hot. The worst residual is then 1.87 mV at
 ff_hot and 2.29 mV at fs_hot (16 samples each, scratch copy of the residual bench that also prints the
 calibration's common mode, 26 December 2026).
+
+Bit cell under mismatch
+-----------------------
+
+The checkerboard runs nominal cells, so the cell's read SNM, write and read disturb had never been judged under
+mismatch. They are now rows with 16 samples at their worst corners (read SNM at fs_hot and ff_hot, the write
+through the timing block's own pulse at sf_cold, read disturb at fs_hot), and each margin is held at its mean
+less 5.7 sigma by a goal. A 64-bit block that may lose 1 ppm to read stability and write together, 0.5 ppm to
+each, needs 7.8e-9 a cell, which is 5.65 sigma of a one-sided normal tail. The kit's mismatch model leaves out
+layout-dependent stress and well proximity, line-edge variation beyond fixed width and length offsets, random
+telegraph noise and ageing, and 16 samples give sigma to about 18%, so the margins (54% of the write pulse and
+112 mV of read SNM at 5.7 sigma, CI run of 26 December 2026) are wider than the multiple alone asks.
+
+The first write bench drove its own 1.5 ns word line and gave 84 to 87% of the pulse to spare. Through the
+timing block's pulse of about 1.0 ns at sf_cold, with the amplifier's load on the sense nodes, the spare is 57%
+at the mean less 3 sigma, so the row takes the write through the product's path (``cell_write``). The disturb
+bench's other cells first had no initial conditions, and the operating point picked their states by luck; every
+cell now starts from a stated value.

@@ -463,3 +463,81 @@ belong to the recalibration mode and the drawn column, which are not built yet.
      - The CPU time is printed by the shell, not summed from run times, and each bench's share is in the
        datasheet.
      - The CPU time that ``.ci/run`` prints.
+
+Review of the margins work
+--------------------------
+
+The rounding search, the energy changes and the cell rows changed the architecture, so one reviewer with no part
+in them read the change against the specification and the plan and worked cases on the merged design in
+simulation. Cases that held: the read kill ends the word line after SE at every corner and crossing (19.7 ps
+after SE at ff_hot, the least), the word line rises 0.291 ns after the CLK fall at ss_cold, a written bitline is
+restored within 1.12 ns at ss and 125 C, a row change in the precharge cannot glitch a word line, TRIMH follows
+the search as the logic intends and sits on the side opposite the trim, the read energy's shares separate the
+blocks by supply, and the cell rows' arithmetic gives the mean less 5.7 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - breaks the specification's residual offset row
+     - On the merged design, whose samples were drawn afresh, ``residual_offset`` at ff_hot gave 5.21 mV for sample
+       2 (code -6) and two more samples above 3 mV. The 2.66 mV claimed before held only for the design before the
+       energy changes. Calibration ran 9 mV above VDD, the bisection 62 mV below it.
+     - Calibration at a read's common mode (``cm_step``, see the design notes).
+     - Rows ``residual_offset`` and ``residual_offset_stretch`` at every corner.
+   * - V2
+     - fails CI with both configurations passing
+     - ``timing_phases``, ``read_energy`` and ``sa_alone`` printed no CPU time, so the CPU report failed and
+       ``.ci/run`` would exit 1.
+     - Every deck prints its CPU time.
+     - tests/test_cpu_report.py checks every deck that a configuration names.
+   * - V3
+     - overstates the read disturb sign-off
+     - The read disturb rows were the worst of 16 samples, about the mean less 1.8 sigma, while the cell's other
+       rows are held at the mean less 5.7 sigma.
+     - A 3sigma row, a sigma row and a goal on the disturb margin, like the other cell rows.
+     - Rows ``cell_disturb_margin_3sigma`` and ``cell_disturb_margin_sigma``; goal ``cell_disturb_margin_yield_mv``.
+
+Review of the calibration's common-mode step
+--------------------------------------------
+
+The common-mode step changed the calibration, so a second reviewer with no part in it worked its cases on the
+schematic. Cases that held: the step lands before SE at every corner and at 1.08 V (its 50% point 48 ps ahead of
+SE's 10% point at ff_hot, the least), the calibration's common mode is 62 mV below VDD at ff_hot and 70 mV at
+fs_hot, the step's node stays at 0 V in normal mode, the weakest cell's split (90.8 mV) and the write's spare
+(57.3% at the mean less 3 sigma) at sf_cold hold, the sense nodes recover within one precharge after READY and
+after a reset in the search, the bench's own injection never overlaps the step, and the MIM's top plate is on the
+sense node as the kit's LVS expects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - an error in what the search nulls, and a false claim
+     - The design note said that the equalizer shorts what the two capacitors' mismatch injects. With one plate
+       2% larger (2.1 sigma of the pair in the kit's MIM mismatch) the calibration's difference at SE was
+       0.7 to 1.0 mV, because the step's node was still at 0.15 V when SE rose at ff_hot and a tenth of the step
+       landed during the decision. About 0.46 mV a sigma at fs_hot.
+     - The step's pull-down is 1 um instead of 0.3 um, so the step lands well ahead of SE; the note states the
+       remaining error.
+     - ``residual_offset`` at every corner, with the kit's MIM mismatch drawn in every sample.
+   * - W2
+     - the residual row is judged at one common mode
+     - A nominal read's common mode at SE is 41 mV below VDD at sf_cold and 78 mV at fs_hot, while the residual
+       bench bisects about 60 mV below VDD at every corner and the calibration now sits 57 to 70 mV below it.
+       By the note's sensitivity 20 mV is about 1.2 mV at a code of 6. No row failed.
+     - None in this change. The datasheet states that the residual offset is judged at a common mode about
+       60 mV below VDD, and where the step and a read differ.
+     - ``residual_offset`` (its printed ``input_below_vdd_mv``).

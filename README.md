@@ -5,15 +5,18 @@ tuplatch is a self-calibrating SRAM read path on IHP SG13G2 (sg13_lv devices, 1.
 transmission-gate column mux into a decap-assisted latch sense amplifier. The amplifier's decaps are charged while
 sense enable is low and dumped onto the latch when it rises, and its latch has parallel pull paths. A 6-bit
 sign-magnitude capacitive trim cancels the amplifier's offset. A SystemVerilog successive-approximation block
-sets the trim after every reset, with the bitlines shorted at the read's common mode, and then freezes it.
+sets the trim after every reset and then freezes it. The search runs with the bitlines shorted and stepped down to
+a read's common mode, and a half-size trim unit against the trim during the search makes it round to the nearest
+code.
 
 ```
  CLK ──► timing ──PREB, EQB──────────► precharge x4 ──┐
-          │  ├─WLEN (off in CAL)──────► wl_driver x16 ─┼─ WL[15:0] ─► array 16x4 (sram_cell)
+          │  ├─WLENB (off in CAL)─────► wl_driver x16 ─┼─ WL[15:0] ─► array 16x4 (sram_cell)
           │  ├─SE, SEB (every mode) ─┐                 │  BL[3:0], BLB[3:0]
           │  └─WEP ──► write_driver ─┼─► BLM, BLBM ◄── colmux 4:1 ◄── CS[3:0]
-          CAL, WE ▲                  ▼
- RST_N ─► tuplatch_ctrl (SV) ─TRIM[5:0]─► sense_amp (decaps, trim) ──► DOUT (10 fF)
+          CAL, WE ▲        cm_step ──┤ (PREB, CAL)
+                                     ▼
+ RST_N ─► tuplatch_ctrl (SV) ─TRIM[5:0], TRIMH─► sense_amp (decaps, trim) ──► DOUT (10 fF)
  A_ROW, A_COL, WE, DIN ─►  ROW[15:0], CS[3:0], CAL, WR_EN, WR_DATA, READY, Q ◄── DOUT
 ```
 
