@@ -45,7 +45,8 @@ XI2N seb se 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 * Eight steps over +/-48 mV leave a bracket of 0.375 mV. Sense enable is high for 1.6 ns, as in a read's access.
-* A trip point beyond the range is reported at the range's end.
+* A trip point beyond the range is reported at the range's end. A 10 ps step cap gave the 5 ps cap's offsets within
+* one bracket for 16 samples at tt (sigma 5.79 against 5.74 mV) in two thirds of the CPU time.
 let lo = -0.048
 let hi = 0.048
 let k = 0
@@ -53,7 +54,7 @@ while k lt 8
   let mid = (lo + hi) / 2
   alterparam dv = $&mid
   reset
-  tran 5p 2.05n
+  tran 10p 2.05n
   let final = v(dout)[length(v(dout)) - 1]
   if final gt $&vddc / 2
     let hi = mid
