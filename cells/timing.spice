@@ -27,7 +27,8 @@ XMEQN2 EQB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Short-channel gates, so the delay follows the word-line path across corners. Most of it is in the third
 * stage, where two stacked NMOS (like the cell's read path) discharge a gate load, so it also follows the
 * cell current. Set for about 120 mV where the split is smallest (cell_split: 119.5 mV at sf_cold, 141.2 mV
-* at ss_cold). The other stages are small because every node of the chain swings in every cycle.
+* at ss_cold; 110.9 and 130.2 mV once the common-mode step loads the sense nodes). The other stages are small
+* because every node of the chain swings in every cycle.
 XMS1P DS1 CLKB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMS1N DS1 CLKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMS2P DS2 DS1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
@@ -57,8 +58,8 @@ XMSBN SEB SE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * read kill
 * Taken from the SE chain's first stage, two gates after CLKB and ahead of the slow stage, because four
-* stages follow it to the word line. The read's word line then falls 53 ps after SE rises at tt, 107 ps at ss_cold and 20 ps at ff_hot
-* (timing_phases), so the bitlines stop near the split that SE saw.
+* stages follow it to the word line. The read's word line then falls 53 ps after SE rises at tt, 107 ps at
+* ss_cold and 20 ps at ff_hot (timing_phases), so the bitlines stop near the split that SE saw.
 XMKP KILL DS1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMKN KILL DS1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

@@ -89,7 +89,7 @@ Timing
 ------
 
 Times from the CLK fall, on the schematic with the amplifier extracted, from the read model's
-characterisation (``make model-params``, 26 December 2026) and ``sense_delay`` in the sign-off corners:
+characterisation (``model_agreement``) and ``sense_delay`` in the CI run of 26 December 2026:
 
 .. list-table::
    :header-rows: 1
@@ -100,20 +100,20 @@ characterisation (``make model-params``, 26 December 2026) and ``sense_delay`` i
      - slowest
      - limit or budget
    * - CLK fall to word line 50%
-     - 0.22 ns
-     - 0.35 ns (ss_cold)
+     - 0.18 ns
+     - 0.29 ns (ss_cold)
      - 0.35 ns
    * - CLK fall to SE 50%
-     - 0.34 ns
-     - 0.52 ns (ss_cold)
+     - 0.31 ns
+     - 0.49 ns (ss_cold)
      - split of 80 mV or more at SE
    * - SE to DOUT, 80 mV, 10 fF
-     - 0.385 ns
-     - 0.557 ns (ss_cold)
+     - 0.378 ns
+     - 0.548 ns (ss_cold)
      - 1.0 ns
    * - DOUT settled after the rising edge (2.5 ns + the two above)
      - 3.2 ns
-     - 3.6 ns (ss_cold)
+     - 3.5 ns (ss_cold)
      - 4.7 ns (0.3 ns before the next edge)
    * - requests (A_ROW, A_COL, WE, DIN) after the rising edge
      - set by the bench
@@ -381,13 +381,15 @@ Trim transfer
 .. figure:: trim_transfer.png
 
    Trip point against trim code, sense amplifier alone with stiff inputs, extracted, tt (``make
-   trim-transfer``: a ``trim_transfer`` run of 26 December 2026, 8 minutes on one core).
+   trim-transfer``: a ``trim_transfer`` run of 26 December 2026 on the design with the half units, 649 s of CPU).
 
-The trip point moves by 2.00 mV a code on average on either side at tt. The steps are not equal: about 2.38 mV a
-code up to magnitude 15 and 1.91 mV above, because the 16-unit group moves the trip point by only about 14.7 steps
-of the lower bits. At the carry from 15 to 16 the trip point steps back, by 0.55 mV on the positive side and 0.76
-mV on the negative side, a differential nonlinearity of 1.38 LSB. The schematic shows the same (a step back of 1.6
-mV on the negative side, ``--schematic`` run of the same day). The step back is an overlap, which the search
+The trip point moves by 2.03 mV a code on average on either side at tt. The steps are not equal: about 2.32 mV a
+code up to magnitude 15 and 1.88 mV above, because the 16-unit group moves the trip point by only about 14.7 steps
+of the lower bits, and the steps near code 0 are 2.3 to 2.9 mV. The transfer is compressive at every corner: at
+ff_hot the steps near code 0 are 3.6 to 4.3 mV against a mean of 3.13 mV (a run of the design before the half
+units), and with the inputs on the bitlines about 4.4 mV against 2.26 mV. A truncating search leaves up to one
+such local step, and the rounding search half of it. At the carry from 15 to 16 the trip point steps back, by
+0.58 mV on the positive side and 0.56 mV on the negative side. The step back is an overlap, which the search
 tolerates: it still ends within one forward step of the offset, and the transistor rows of the residual offset
 include it. The design notes give its cause and why the drivers stay as they are.
 
@@ -400,7 +402,8 @@ parameters are data, one file a corner in model/params, fitted to transistor run
 - A read's bitline split grows at I_cell / C_BL from the word line's 50% point and is sampled when SE rises:
   split = I_cell / C_BL x (t_SE - t_WL). In calibration, or with no row selected, the input is zero.
 - The amplifier decides sign(V_in - V_os + V_trim(code)), with V_trim(code) = -code x LSB of the code's side, so
-  a positive code raises the trip point.
+  a positive code raises the trip point. While TRIMH is high the half unit adds half a step of the other side
+  against the code (V_trim + LSB_neg / 2 for a positive sign, V_trim - LSB_pos / 2 for a negative one).
 - A 1 reaches DOUT t0 + t0_code x abs(code) + tau x ln(V_swing / abs(V_eff)) after SE; a 0 reaches it when SE
   pulls DOUT low, with its own t0 and terms. DOUT holds until the next SE.
 
@@ -426,65 +429,65 @@ so at TRIM +31 and -31 the comparison is one of the delay law alone. Parameters 
      - sf_cold
      - fs_hot
    * - t_WL, t_SE (ns)
-     - 0.223, 0.335
-     - 0.347, 0.524
-     - 0.166, 0.251
-     - 0.275, 0.421
-     - 0.203, 0.304
+     - 0.184, 0.313
+     - 0.295, 0.494
+     - 0.135, 0.232
+     - 0.236, 0.389
+     - 0.165, 0.285
    * - I_cell (uA), C_BL (fF)
-     - 73.8, 51.9
-     - 40.2, 51.3
-     - 101.9, 52.5
-     - 45.5, 51.0
-     - 94.3, 54.1
+     - 73.8, 58.3
+     - 40.2, 55.9
+     - 101.9, 59.7
+     - 45.5, 55.6
+     - 94.3, 60.7
    * - V_os (mV)
-     - 0.27
-     - 0.41
-     - 0.60
-     - 0.28
-     - 0.45
-   * - LSB positive, negative (mV)
-     - 1.58, 1.58
-     - 1.11, 1.15
-     - 2.25, 2.29
-     - 1.20, 1.21
-     - 2.08, 2.14
-   * - t0, tau of a 1 (ps)
-     - 264, 38.2
-     - 422, 44.5
-     - 195, 37.2
-     - 331, 37.3
-     - 237, 41.6
-   * - t0 of a 0 (ps)
-     - 82.5
-     - 138.0
-     - 60.5
-     - 118.6
-     - 67.7
-   * - delay of a 1 per unit code (ps)
-     - 0.44
      - 0.34
-     - 0.72
-     - 0.48
-     - 0.66
+     - 0.58
+     - 0.33
+     - 0.20
+     - 0.34
+   * - LSB positive, negative (mV)
+     - 1.43, 1.44
+     - 1.05, 1.10
+     - 2.01, 2.05
+     - 1.15, 1.13
+     - 1.85, 1.87
+   * - t0, tau of a 1 (ps)
+     - 269, 34.4
+     - 435, 40.0
+     - 194, 35.2
+     - 340, 33.5
+     - 238, 38.9
+   * - t0 of a 0 (ps)
+     - 81.0
+     - 134.7
+     - 59.6
+     - 115.9
+     - 66.3
+   * - delay of a 1 per unit code (ps)
+     - 0.35
+     - 0.09
+     - 0.65
+     - 0.30
+     - 0.57
    * - model's split at SE (mV)
-     - 159
-     - 139
+     - 163
+     - 144
      - 165
-     - 131
-     - 176
+     - 125
+     - 187
 
 .. figure:: delay_split.png
 
    SE to DOUT against the split at TRIM 0, transistors (points) and the model (lines), five corners (``make
    model-params``, 26 December 2026; the amplifier extracted, the column on the schematic).
 
-The model follows the transistors within 4.2% on the row's cases at every corner. Away from 80 mV it is less
-close: the logarithm is straight, while the latch is slower than it at 10 mV (0.72 against 0.63 ns at ss_cold)
-and saturates above 200 mV. The trim is linear on each side, so the model leaves out the step back at the
-carry. Its split at SE is about 8% above the transistors' (``cell_split``: 121 mV at sf_cold against the
-model's 131 mV, 165 mV at fs_hot against 176 mV), because it takes the cell's current with the word line and
-the bitline at the full supply. The model's split and delay are rows of the project's own at every corner, so
+The model follows the transistors within 4.4% on the row's cases at every corner (CI run of 26 December 2026).
+Away from 80 mV it is less close: the logarithm is straight, while the latch is slower than it at 10 mV (0.72
+against 0.63 ns at ss_cold) and saturates above 200 mV. The trim is linear on each side, so the model leaves out
+the step back at the carry and the larger local step near code 0. Its split at SE is 6 to 13% above the
+transistors' (``cell_split``: 110.9 mV at sf_cold against the model's 125 mV, 175.5 mV at fs_hot against
+187 mV), because it takes the cell's current with the word line and the bitline at the full supply. The model's split and delay are rows of the project's own at every corner, so
 that a change of the circuits that moves them beyond the specification's limits is seen in the model too.
 
 Calibration in the model
@@ -506,46 +509,47 @@ the design's sigma of 8 mV no draw reaches the ends of the trim range; a second 
      - above 3 mV
      - codes at +/-31
    * - tt
-     - 0.79
+     - 0.72
      - 0
-     - 9.32
-     - 1
-     - 1
-     - 3, 2
+     - 14.02
+     - 3
+     - 5
+     - 5, 6
    * - ss_cold
-     - 0.59
+     - 0.57
      - 0
-     - 23.84
-     - 23
+     - 25.83
      - 29
-     - 28, 22
+     - 38
+     - 39, 32
    * - ff_hot
-     - 1.17
+     - 1.04
      - 0
-     - 1.16
+     - 1.04
      - 0
      - 0
      - 0, 0
    * - sf_cold
-     - 0.60
+     - 0.58
      - 0
-     - 20.95
-     - 17
+     - 22.70
      - 22
-     - 20, 16
+     - 28
+     - 25, 27
    * - fs_hot
-     - 1.10
+     - 0.94
      - 0
-     - 1.10
+     - 0.94
      - 0
      - 0
-     - 0, 0
+     - 1, 0
 
-Residuals are in mV and counts of 2,000 (``make records`` of 26 December 2026, with the search rounding). With
-8 mV no residual exceeds half a step of the trim. The misses of the 16 mV set are offsets beyond the trim's reach
-at the slow corners (35 mV at ss_cold in the model), where the code saturates at +31 or -31 as it should. The
-model's trim is linear, so it leaves out what the transistor row adds: a local step near code 0 that is larger
-than the average, the change of the trim's effect between calibration and read, the carry and noise.
+Residuals are in mV and counts of 2,000 (``make records`` of 26 December 2026, with the search rounding and the
+parameters fitted again). With 8 mV no residual exceeds half a step of the trim. The misses of the 16 mV set
+are offsets beyond the trim's reach at the slow corners (33 mV at ss_cold in the model), where the code saturates
+at +31 or -31 as it should. The model's trim is linear, so it leaves out what the transistor row adds: a local
+step near code 0 that is larger than the average, the change of the trim's effect between calibration and read,
+the carry and noise.
 
 .. figure:: residual_model.png
 

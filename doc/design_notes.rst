@@ -344,7 +344,7 @@ looked at four causes in scratch runs at ff_hot on the extracted amplifier.
 The fix is the rounding that the plan kept for this row. A half-size unit sits on each D node, and during the
 magnitude search only the logic asserts TRIMH, which enables the one on the side opposite the trim. The search then
 ends at the code nearest the offset. The residual fell to at most 2.66 mV at ff_hot and 2.03 mV at fs_hot (16
-samples each, ``signoff sim`` on the extracted amplifier, 26 December 2026).
+samples each, ``signoff sim`` on the extracted amplifier, 26 December 2026, before the energy changes below).
 
 Half unit too short
 -------------------
@@ -409,9 +409,11 @@ nodes, which costs about 6% of the split. The equalizer can short a difference t
 injects only once the step has landed, so the step's pull-down is wide enough that it lands well ahead of SE.
 With a pull-down of 0.3 um a tenth of the step still came during the decision at ff_hot, and one plate 2% larger
 than the other (2.1 sigma of the pair) left 0.7 to 1.0 mV in the calibration. At 1.6 um the capacitors took the calibration 68 to 70 mV below VDD against 59 mV in the
-bisection, and at 1.5 um 60 to 64 mV at ff_hot and 68 to 71 mV at fs_hot. The worst residual is then 1.87 mV at
+bisection, and at 1.5 um 60 to 64 mV at ff_hot and 68 to 71 mV at fs_hot. The worst residual was then 1.87 mV at
 ff_hot and 2.29 mV at fs_hot (16 samples each, scratch copy of the residual bench that also prints the
-calibration's common mode, 26 December 2026).
+calibration's common mode, 26 December 2026). With the wider pull-down the CI run of the same day gives at most
+2.44 mV at ff_hot (a sample that now ends at code 4 instead of 5), 1.84 mV at fs_hot and 1.27 mV or less at
+the other corners.
 
 Bit cell under mismatch
 -----------------------
