@@ -193,7 +193,7 @@ Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026 on the design with the margins work (commit dacc4ab), with the sense amplifier extracted from its
+26 December 2026 on the design with the margins work (commit bb82948), with the sense amplifier extracted from its
 layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
@@ -226,30 +226,30 @@ layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold
      - <= 1.0
      - 0.378
      - 0.548
-     - 0.316
+     - 0.314
      - 0.444
-     - 0.366
+     - 0.365
    * - residual offset after trim, worst of 16 samples, mV (``residual_offset``)
      - <= 5 (stretch 3)
-     - 1.09
-     - 1.03
-     - 1.87
+     - 1.08
+     - 1.04
+     - 2.44
      - 1.27
-     - 2.29
+     - 1.84
    * - trim range at TRIM +31 and -31, stiff inputs, mV (``trim_range``)
      - >= 30
-     - 62.8
-     - 41.3
-     - 95.6
-     - 43.8
-     - 90.7
+     - 63.0
+     - 41.5
+     - 95.9
+     - 44.1
+     - 90.9
    * - trim reach with the inputs on the bitlines, mV (``sense_delay``)
      - >= 30
-     - 45.1
-     - 32.6
-     - 64.3
-     - 35.3
-     - 59.5
+     - 43.8
+     - 32.2
+     - 61.9
+     - 34.9
+     - 57.1
    * - calibration cycles, reset release to READY (``calibration``)
      - <= 64
      - 7
@@ -257,20 +257,20 @@ layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold
      - 
      - 
      - 
-   * - read energy per cycle, fJ: timing block 208.1, column 78.5, amplifier 188.0 (``read_energy``)
+   * - read energy per cycle, fJ: timing block 209.8, column 78.5, amplifier 188.0 (``read_energy``)
      - <= 600 (own row 480)
-     - 474.6
+     - 476.3
      - 
      - 
      - 
      - 
    * - model's SE to DOUT against the transistors', largest difference, % (``model_agreement``)
      - <= 15
-     - 3.99
-     - 4.45
-     - 2.48
-     - 3.61
-     - 2.52
+     - 3.73
+     - 4.36
+     - 2.44
+     - 3.70
+     - 2.70
 
 In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
 calibrated part reaches those codes only against an offset of its own; it lands between 78.9 and 80.3 mV past
@@ -282,7 +282,9 @@ The trim's reach depends on how its inputs are driven. ``trim_range`` drives the
 1 kOhm; on the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and
 with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
 row above. The residual offset meets its stretch goal of 3 mV at every corner (worst 2.29 mV at fs_hot), because
-the search rounds and runs at a read's common mode. The 80 samples' codes lie between -7 and +5.
+the search rounds and runs near a read's common mode. The residual bench bisects about 60 mV below VDD at every
+corner (58 to 63 mV), where a nominal read's bitlines sit 41 mV below VDD at sf_cold and 78 mV at fs_hot, and
+the calibration's step puts them 57 to 73 mV below it.
 
 The logic's rows, each run once: ``logic_bench`` 0 failures in 6974 checks, ``logic_reset`` 0 unknown outputs in
 9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.30 and 0.43 ns at the slow corner
@@ -299,7 +301,7 @@ Rows of the project's own:
      - Worst, where
    * - untrimmed offset sigma over 16 samples, mV (``sa_offset``)
      - <= 9 at tt
-     - 5.74 at tt; 4.49 at ss_cold and 4.51 at sf_cold (printed)
+     - 5.79 at tt; 4.49 at ss_cold and 4.53 at sf_cold (printed)
    * - split at SE for the weakest of 16 cells, mV (``cell_split``)
      - >= 80
      - 90.8 at sf_cold
@@ -308,7 +310,7 @@ Rows of the project's own:
      - 175.5 at fs_hot
    * - read energy per cycle at tt, fJ (``read_energy``)
      - <= 480
-     - 474.6
+     - 476.3
    * - trip point after a 1 against after a 0, mV (``sa_hysteresis``)
      - <= 0.5
      - 0.12 at ff_hot
@@ -317,7 +319,7 @@ Rows of the project's own:
      - 305 at ff_hot
    * - offset the trim cancels with the inputs on the bitlines, mV (``sense_delay``)
      - >= 30
-     - 32.6 at ss_cold
+     - 32.2 at ss_cold
    * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
      - <= 2.5
      - 2.22
@@ -352,7 +354,7 @@ The untrimmed sigma over 16 samples moves by about a fifth from one set of draws
 of the extracted netlist draws the devices in another order. Three layouts of 25 and 26 December 2026 that
 differed only in wiring and in the trim units' width gave 5.6, 8.1 and 9.0 mV. The latch PMOS then went from
 1.2/0.13 to 1.8/0.2 um, which took its share from about 4.4 to 3.0 mV, and the row read 8.0 mV. With the half
-units and the new buffer of TRIMH every device is drawn afresh again, and the row reads 5.74 mV.
+units and the new buffer of TRIMH every device is drawn afresh again, and the row reads 5.79 mV.
 
 The cell's rows hold each margin at its mean less 5.7 sigma, through a row on the mean less 3 sigma and a goal
 that takes 2.7 sigma more from the row on sigma. We want a 64-bit block to lose at most 1 ppm to read stability
@@ -690,80 +692,123 @@ read's word line ended at least 19.7 ps after SE (``timing_phases``, ff at 1.32 
 
 The cell's margins under mismatch are rows of their own (see below).
 
-Run times
----------
+CPU time
+--------
 
-Simulation time of each bench in the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026 (each run's wall time with one ngspice thread, eight runs at a time on eight cores; the flow
-runs OpenROAD on two threads):
+``.ci/run`` prints its own CPU time at its end, user and system of its shell and of everything that the shell
+waited for, and every simulation run prints its own (``cpu_s``, from the process's clock ticks, and for a command
+bench its own and its children's), which ``python3 -m tuplatch.cpu_report`` sums by bench. The run of
+26 December 2026 on commit bb82948, eight runs at a time on eight cores, while two record runs of
+``make model-params`` and one each of ``make trim-transfer`` and ``make plots`` shared the machine:
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 16 50
+   :widths: 26 8 12 54
 
    * - Bench
      - Runs
-     - Time, s
+     - CPU, s
      - What it simulates
+   * - ``sa_alone``
+     - 5
+     - 108
+     - the amplifier alone, SE to DOUT at 80 mV (signoff/sense_amp.toml)
    * - ``residual_offset``
      - 80
-     - 3201
+     - 3926
      - one search after reset, then the input bisected from READY (16 samples a corner)
    * - ``checkerboard``
      - 5
-     - 1488
+     - 1623
      - reset, calibration, 64 writes and 64 reads of the whole read path
    * - ``model_agreement``
      - 5
-     - 603
-     - the model's characterisation: trip points at TRIM 0, +31 and -31, 22 decisions, then the model in Icarus
+     - 616
+     - the model's characterisation (trip points at TRIM 0, +31 and -31, 22 decisions), then the model in Icarus
    * - ``sa_offset``
      - 48
-     - 577
+     - 509
      - the amplifier's untrimmed offset, 16 samples at three corners
    * - ``cell_split``
      - 37
-     - 326
+     - 461
      - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
      - 5
-     - 253
+     - 324
      - trip points at TRIM +31 and -31, then ten decisions
-   * - ``trim_range``
-     - 5
-     - 211
-     - input bisected at TRIM +31, 0 and -31
+   * - ``cell_write``
+     - 16
+     - 210
+     - a cell written to 1 and back to 0 through the timing block's pulse, 16 samples
    * - ``sa_hysteresis``
      - 5
-     - 154
+     - 206
      - trip point after a 1 and after a 0
+   * - ``trim_range``
+     - 5
+     - 199
+     - input bisected at TRIM +31, 0 and -31
+   * - ``cell_disturb``
+     - 16
+     - 172
+     - a read of a row with a 1.5 ns word line, then the trip point of the bumped node, 16 samples
    * - ``read_energy``
      - 1
-     - 69
+     - 86
      - calibration, then 8 reads of mixed data
    * - ``logic_flow``
      - 1
-     - 52
+     - 67
      - the logic through the stock flow, then timed at the slow and fast corners
    * - ``calibration``
      - 1
-     - 42
+     - 50
      - column and amplifier with the logic, reset to READY
-   * - ``timing_phases``, ``sa_noise``, ``logic_bench``, ``logic_reset``
-     - 8
-     - 14
-     - the write window at slow and hot, the noise estimate, the logic's Icarus benches (under a second each)
-   * - planted faults
-     - 7
-     - 646
-     - ``model_agreement`` at five corners, ``timing_phases`` and ``logic_bench`` on the patched copies
-   * - sum
-     - 208
-     - 7636
-     -
+   * - ``timing_phases``
+     - 1
+     - 20
+     - the timing block's edges at slow process, 1.08 V and 125 C
+   * - ``cell_snm``
+     - 32
+     - 13
+     - the cell's butterfly curves in hold and read, 16 samples at two corners
+   * - ``sa_noise``
+     - 5
+     - 1
+     - the noise estimate from .noise
+   * - ``logic_reset``
+     - 1
+     - 1
+     - the logic's reset test in Icarus
+   * - ``logic_bench``
+     - 1
+     - 0
+     - the logic's bench around the model in Icarus
+   * - planted fault, ``model_agreement``
+     - 5
+     - 668
+     - the faulted row on a patched copy
+   * - planted fault, ``timing_phases``
+     - 1
+     - 17
+     - the faulted row on a patched copy
+   * - planted fault, ``logic_bench``
+     - 1
+     - 0
+     - the faulted row on a patched copy
 
-That ``.ci/run`` took 1303 s of wall time on eight cores, of which 886 s were the rows of
-``signoff/tuplatch.toml``, 385 s its planted faults and 16 s the rows of ``signoff/sense_amp.toml`` (77 s of
-simulation). Both configurations end ``SIGNOFF PASS``. The sum of 7713 s with the sense amplifier's own runs is
-within the 10,000 s budget of simulation CPU; on two cores the sign-off would take about 7713 / 2 = 64 min, and
-the longest single run is a ``checkerboard`` run of 304 s.
+The runs add up to 9,169 s for ``signoff/tuplatch.toml`` and 108 s for ``signoff/sense_amp.toml``. The shell
+measured 9,350 s for the whole ``.ci/run`` in 30 minutes of wall time: 21 s for the set-up, build and tests, 129 s
+more for the sense amplifier's configuration (DRC, LVS, extraction, its row and fault) and the rest for
+``signoff/tuplatch.toml``, whose simulations are all but about 30 s of it. That is within the 10,000 s budget. The
+same commit's parent took 9,784 s on a machine with nothing else running, and the figure moves by a few percent
+with the load, because eight runs share the cores' execution units; ``residual_offset`` alone went from 3,681 to
+3,926 s between the two runs. On two cores the sign-off would take about 9,350 / 2 s, or 78 minutes, and the
+longest single run is a ``checkerboard`` run of about 330 s.
+
+The design before this work took 8,727 s by the same count (a run of 26 December 2026 beside other work), while
+its closing note had summed 8,336 s of simulation from run times, which are not CPU time and leave out the build,
+the tests, the layout checks and the sign-off's own work. The cell's rows (395 s) and the larger circuits took the
+figure up; a 10 ps step in ``sa_offset`` and ``trim_range`` instead of 5 ps took about 440 s back, with the same
+figures within one bracket of their bisections.

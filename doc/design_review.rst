@@ -419,7 +419,7 @@ belong to the recalibration mode and the drawn column, which are not built yet.
        one driver's gate. Lighter clock stage and timing nodes, half-width precharge pull-ups. The timing block
        has a supply of its own, so the bench prints its share beside the column's and the amplifier's.
      - ``read_energy`` at tt prints ``energy_timing_fj``, ``energy_column_fj`` and ``energy_sa_fj``; row
-       ``read_energy_reserve`` (at most 480 fJ).
+       ``read_energy_reserve`` (at most 480 fJ; 476.3 fJ in the CI run of 26 December 2026, commit bb82948).
    * - R8.2
      - misses the stretch row of the residual offset
      - 4.13 mV at ff_hot and 3.98 mV at fs_hot. The samples that missed ended at magnitude 0 or 1, where the
@@ -428,8 +428,9 @@ belong to the recalibration mode and the drawn column, which are not built yet.
        the shorted inputs and the carry into TRIM4 did not explain the misses.
      - Rounding: a half-size unit on each D node, which TRIMH enables on the side opposite the trim during the
        magnitude search only.
-     - Row ``residual_offset_stretch`` at every corner; tests/rtl/tb_ctrl.sv and ``logic_bench`` expect the
-       nearest code; the mutants ``half_step_never`` and ``half_step_through_ready`` in tests/rtl/test_ctrl.py.
+     - Row ``residual_offset_stretch`` at every corner (at most 2.44 mV, ff_hot, in the CI run of commit bb82948);
+       tests/rtl/tb_ctrl.sv and ``logic_bench`` expect the nearest code; the mutants ``half_step_never`` and
+       ``half_step_through_ready`` in tests/rtl/test_ctrl.py.
    * - R8.4
      - the bit cell is not signed off under mismatch
      - The checkerboard runs nominal cells, and the cell's SNM, write and disturb benches were nominal and in no
@@ -444,7 +445,7 @@ belong to the recalibration mode and the drawn column, which are not built yet.
        user CPU beside other load.
      - ``.ci/run`` prints its own CPU time (user and system of the shell and all it waited for) after each stage
        and at its end, and every run prints its own CPU time, which ``tuplatch.cpu_report`` sums by bench.
-     - The CPU time that ``.ci/run`` prints; tests/test_cpu_report.py.
+     - The CPU time that ``.ci/run`` prints (9,350 s for commit bb82948); tests/test_cpu_report.py.
    * - P8.1
      - breaks a write at sf_cold or the trim's reach on the bitlines
      - An isolation of the column at SE cuts a write, which needs 0.22 ns of its pulse while SE comes about
