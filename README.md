@@ -48,9 +48,9 @@ loads.
 | read energy per cycle | at most 600 fJ | 476.3 fJ (timing 209.8, column 78.5, amplifier 188.0 fJ) | tt | met |
 | read energy, the project's own reserve | at most 480 fJ | 476.3 fJ | tt | met |
 | model's SE to DOUT against the transistors | at most 15% | 4.36% | ss_cold | met, extracted amplifier |
-| bit cell read SNM, mean less 5.7 sigma | at least 0 | 111.7 mV | fs_hot, 16 samples | met |
-| bit cell write, pulse left at the mean less 5.7 sigma | at least 30% | 54.0% | sf_cold, 16 samples | met |
-| bit cell read disturb: flips, margin at the mean less 5.7 sigma | 0, at least 0 | 0, 289.2 mV | fs_hot, 16 samples | met |
+| bit cell read SNM, mean less 5.7 sigma | at least 0 | 111.7 mV | fs_hot, 16 samples | met, schematic cell |
+| bit cell write, pulse left at the mean less 5.7 sigma | at least 30% | 54.0% | sf_cold, 16 samples | met, schematic cell |
+| bit cell read disturb: flips, margin at the mean less 5.7 sigma | 0, at least 0 | 0, 289.2 mV | fs_hot, 16 samples | met, schematic cell |
 | logic's bench around the model | 0 failures | 0 of 6974 checks | once | met |
 | logic's reset test | 0 unknown outputs | 0 | once | met |
 | logic's flow: violations | 0 | 0 | routed | met |
