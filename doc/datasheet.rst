@@ -802,9 +802,10 @@ The runs add up to 9,169 s for ``signoff/tuplatch.toml`` and 108 s for ``signoff
 measured 9,350 s for the whole ``.ci/run`` in 30 minutes of wall time: 21 s for the set-up, build and tests, 129 s
 more for the sense amplifier's configuration (DRC, LVS, extraction, its row and fault) and the rest for
 ``signoff/tuplatch.toml``, whose simulations are all but about 30 s of it. That is within the 10,000 s budget. The
-same commit's parent took 9,784 s on a machine with nothing else running, and the figure moves by a few percent
-with the load, because eight runs share the cores' execution units; ``residual_offset`` alone went from 3,681 to
-3,926 s between the two runs. On two cores the sign-off would take about 9,350 / 2 s, or 78 minutes, and the
+same commit's parent took 9,784 s on a machine with nothing else running, and commit 02a9450, which adds only
+the records and documents, 9,566 s in 26 minutes, also with nothing else running. The figure moves by several
+percent from run to run of the same circuits: ``residual_offset`` alone took 3,681, 3,926 and 4,166 s in those
+three runs. On two cores the sign-off would take about 9,350 / 2 s, or 78 minutes, and the
 longest single run is a ``checkerboard`` run of about 330 s.
 
 The design before this work took 8,727 s by the same count (a run of 26 December 2026 beside other work), while
