@@ -1,4 +1,5 @@
-* Column 0 of tuplatch with its timing, write driver and sense amplifier, for calibration and offset benches
+* Column 0 of tuplatch with its timing, write driver, common-mode step and sense amplifier, for calibration and
+* offset benches
 * Word lines are held at VSS, so the cells only load and leak. Columns 1 to 3 keep their precharge and wire.
 
 .subckt tuplatch_column CLK CS0 CS1 CS2 CS3 CAL WE DIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH DOUT BL0 BLB0

@@ -1,4 +1,5 @@
-* tuplatch read path: timing, word-line drivers, array, precharge, column mux, write driver, sense amplifier
+* tuplatch read path: timing, word-line drivers, array, precharge, column mux, write driver, common-mode step,
+* sense amplifier
 * Wire loads here are estimates at 0.2 fF/um of routed metal; the leaf blocks hold none.
 
 .subckt tuplatch CLK ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
