@@ -3,6 +3,7 @@
 .subckt ctrl_cosim CLK RST_N A_ROW0 A_ROW1 A_ROW2 A_ROW3 A_COL0 A_COL1 WE DIN DOUT
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + CS0 CS1 CS2 CS3 CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMH READY Q WR_EN WR_DATA VDDB VSS
++ params: clock_to_output=100p
 
 * Input threshold
 * The receivers compare each input with half of VDDB, taken from this divider, so that the
@@ -19,14 +20,15 @@ ARECEIVE [%vd(DOUT HALF) %vd(DIN HALF) %vd(WE HALF) %vd(A_COL1 HALF) %vd(A_COL0 
 .model ctrl_receiver adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
 
 * Logic
-* The model's delay stands for the registers' clock-to-output time.
+* The model's delay stands for the registers' clock-to-output time. A bench can hold the outputs back to the
+* latest time that the logic's timing constraint allows.
 ALOGIC [dout_d din_d we_d a_col1_d a_col0_d a_row3_d a_row2_d a_row1_d a_row0_d rst_n_d clk_d]
 + [trimh_d wr_data_d wr_en_d q_d ready_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d
 + cs3_d cs2_d cs1_d cs0_d row15_d row14_d row13_d row12_d row11_d row10_d row9_d row8_d
 + row7_d row6_d row5_d row4_d row3_d row2_d row1_d row0_d]
 + ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tuplatch_ctrl.vvp"]
-+ delay=100p
++ delay={clock_to_output}
 
 * Output levels
 * The high level is the top of the supply range, so no buffer input ever sits below its own

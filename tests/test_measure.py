@@ -125,6 +125,44 @@ def test_calibration_without_ready_fails():
         measure.calibration_cycles(signals, VDD)
 
 
+def logic_outputs(changes):
+    """Clock edges every 5 ns from 5 ns, and outputs that change at the given times (ns, 50 ps edges)."""
+    time_ns = [n * STEP_NS for n in range(2500)]
+    edges = [5 + 5 * k for k in range(9)]
+    signals = {"time": [now * 1e-9 for now in time_ns], "clk": square(time_ns, edges, [edge + 2.5 for edge in edges])}
+    for name, (rises, falls) in changes.items():
+        signals[name] = square(time_ns, rises, falls)
+    return signals
+
+
+def test_outputs_settled_after_the_rising_edge():
+    # trim4 rises 1.2 ns after the edge at 10 ns and falls 1.2 ns after the one at 20 ns, with the clock's edge rate
+    signals = logic_outputs({"trim4": ([11.2], [21.2])})
+    assert measure.outputs_settled(signals, VDD, ["trim4"]) == pytest.approx(1.2, abs=0.005)
+
+
+def test_outputs_settled_takes_the_latest_output_in_either_order():
+    early_then_late = logic_outputs({"cal": ([5.9], []), "trim5": ([], [])})
+    early_then_late["trim5"] = logic_outputs({"trim5": ([16.3], [])})["trim5"]
+    late_then_early = logic_outputs({"cal": ([6.3], []), "trim5": ([15.9], [])})
+    for signals in (early_then_late, late_then_early):
+        for names in (["cal", "trim5"], ["trim5", "cal"]):
+            assert measure.outputs_settled(signals, VDD, names) == pytest.approx(1.3, abs=0.005)
+
+
+def test_outputs_that_never_change_fail():
+    signals = logic_outputs({"trim0": ([], [])})
+    with pytest.raises(wave.MeasureError, match="none of trim0 changes"):
+        measure.outputs_settled(signals, VDD, ["trim0"])
+
+
+def test_outputs_without_a_clock_fail():
+    signals = logic_outputs({"trim0": ([6.0], [])})
+    signals["clk"] = [0.0] * len(signals["time"])
+    with pytest.raises(wave.MeasureError, match="clock never rises"):
+        measure.outputs_settled(signals, VDD, ["trim0"])
+
+
 def write_table(path, signals):
     names = list(signals)
     with open(path, "w") as table:
@@ -205,3 +243,12 @@ def test_initial_state_is_the_complement():
     lines = pattern.initial_conditions(pattern.checkerboard())
     assert len(lines) == 65
     assert ".ic v(xtop.xarray.xc_0_1.q)=0 v(xtop.xarray.xc_0_1.qb)={vdd}" in lines
+
+
+def test_late_calibration_post_needs_every_output(tmp_path):
+    lines = ["time clk rst_n ready cal cs0 trim0 trim1 trim2 trim3 trim4 trim5"]
+    lines += [f"{n}e-10 0 0 0 0 0 0 0 0 0 0 0" for n in range(1, 6)]
+    (tmp_path / "calibration.dat").write_text("\n".join(lines) + "\n")
+    done = run_post(tmp_path, "calibration_late")
+    assert done.returncode == 1
+    assert "no column trimh" in done.stderr

@@ -73,6 +73,24 @@ def calibration_cycles(wave, vdd):
     return sum(release[0] < edge < ready[0] for edge in clock_edges(wave, vdd))
 
 
+def outputs_settled(wave, vdd, names):
+    """Latest time after a rising clock edge, before the next, at which any named output crosses half the supply,
+    in ns after that edge."""
+    time, edges = wave["time"], clock_edges(wave, vdd)
+    if not edges:
+        raise MeasureError("the clock never rises")
+    latest = None
+    for start, end in zip(edges, edges[1:] + [time[-1]]):
+        for name in names:
+            for rising in (True, False):
+                for when in crossings(time, wave[name], vdd / 2, rising):
+                    if start < when < end and (latest is None or when - start > latest):
+                        latest = when - start
+    if latest is None:
+        raise MeasureError(f"none of {', '.join(names)} changes after a rising clock edge")
+    return latest * 1e9
+
+
 def _nearest(times, target, tolerance, what):
     near = [when for when in times if abs(when - target) <= tolerance]
     if not near:

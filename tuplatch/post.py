@@ -21,7 +21,18 @@ def calibration(table, vdd):
     return {"cycles": measure.calibration_cycles(signals, vdd)}
 
 
-BENCHES = {"checkerboard": checkerboard, "calibration": calibration}
+LOGIC_OUTPUTS = ["cal", "cs0", "ready", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trimh"]
+
+
+def calibration_late(table, vdd):
+    signals = wave.read(table, ["clk", "rst_n", *LOGIC_OUTPUTS])
+    return {**calibration(table, vdd), "outputs_settled_ns": measure.outputs_settled(signals, vdd, LOGIC_OUTPUTS)}
+
+
+BENCHES = {"checkerboard": checkerboard, "calibration": calibration, "calibration_late": calibration_late}
+
+# Tables that a bench shares with another deck
+TABLES = {"calibration_late": "calibration.dat"}
 
 
 def main(arguments):
@@ -29,7 +40,8 @@ def main(arguments):
         print(f"usage: python3 -m tuplatch.post {{{','.join(BENCHES)}}} [TABLE]", file=sys.stderr)
         return 2
     bench = arguments[0]
-    table = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    table = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."),
+                                                                     TABLES.get(bench, f"{bench}.dat"))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         figures = BENCHES[bench](table, vdd)
