@@ -6,7 +6,7 @@ tuplatch calibration and residual offset with the logic's outputs as late as its
 * The budget is the clock period less the SDC's maximum output delay. The logic holds its outputs back by the
 * budget less 0.13 ns, which the receiver, the bridge and the kit buffer take at ss_cold and sf_cold, and the
 * post-processing prints when the last output settled.
-.param output_budget=2.0n
+.param output_budget=1.2n
 .param clock_to_output={output_budget - 0.13n}
 
 * imbalance on the extracted amplifier's D nodes, positive on DP

@@ -81,18 +81,21 @@ XMKBN DOUT QLB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * trim decode
 * TPk and TNk go low, which turns their units on, for a set bit on the side that TRIM5 selects.
-XMS5P TRIM5B TRIM5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMS5N TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB0P T0B TRIM0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMB0N T0B TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB1P T1B TRIM1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMB1N T1B TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB2P T2B TRIM2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMB2N T2B TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB3P T3B TRIM3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMB3N T3B TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMB4P T4B TRIM4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMB4N T4B TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* In calibration a new code may reach the pins 1.2 ns after the rising edge, the logic's budget, and the lines
+* must switch and the D nodes recover from the units' channel charge before SE. T4B and TRIM5B carry about
+* 20 fF of wiring to both sides, so the inverters are 1.2/0.6 um.
+XMS5P TRIM5B TRIM5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS5N TRIM5B TRIM5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMB0P T0B TRIM0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB0N T0B TRIM0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMB1P T1B TRIM1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB1N T1B TRIM1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMB2P T2B TRIM2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB2N T2B TRIM2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMB3P T3B TRIM3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB3N T3B TRIM3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMB4P T4B TRIM4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMB4N T4B TRIM4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XEP0 TP0 T0B TRIM5B VDD VSS trim_driver
 XEP1 TP1 T1B TRIM5B VDD VSS trim_driver
 XEP2 TP2 T2B TRIM5B VDD VSS trim_driver
@@ -108,8 +111,8 @@ XEN4 TN4 T4B TRIM5 VDD VSS trim_driver
 * The logic asserts TRIMH during the magnitude search only. It enables the half unit on the side that TRIM5
 * leaves off, which adds to the offset, and the search then ends at the code nearest the offset instead of the
 * one below it.
-XMSHP THB TRIMH VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMSHN THB TRIMH VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMSHP THB TRIMH VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMSHN THB TRIMH VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XEPH TPH THB TRIM5 VDD VSS trim_driver
 XENH TNH THB TRIM5B VDD VSS trim_driver
 
@@ -193,11 +196,13 @@ XMUNH TNH DN TNH VSS sg13_lv_nmos w=0.19u l=0.21u
 .subckt trim_driver Y A B VDD VSS
 * NOR of the bit's complement and the side select, then an inverter, so every line is held by one
 * device of the same size in either state; the enabled units' channel charge flows through XMNO.
-XMPA X1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPB EN B X1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XMNA EN A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMNB EN B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMPO Y EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* The NOR's stack and the line's pull-up are 1.2 um, so a line crosses mid-rail within 0.6 ns of its bit at
+* ss_cold (calibration_late). XMNO stays at 0.8 um, because it sets how far an enabled line moves in a decision.
+XMPA X1 A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMPB EN B X1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMNA EN A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMNB EN B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPO Y EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMNO Y EN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends
 

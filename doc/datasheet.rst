@@ -121,8 +121,14 @@ characterisation (``model_agreement``) and ``sense_delay`` in the CI run of 26 D
      - 1.0 ns, as the logic's flow times them
    * - logic outputs settled after the rising edge
      - timed by the flow
-     - timed by the flow
-     - 2.0 ns, 0.5 ns ahead of the CLK fall
+     - 1.01 ns (the flow's slow corner)
+     - 1.2 ns, 1.3 ns ahead of the CLK fall
+
+The logic's output budget is set by the calibration. A new trim code must switch the trim lines, and the
+amplifier's D nodes must recover from the units' channel charge, before SE. With every output of the logic as late
+as 1.6 ns at fs_hot, 1.7 ns at tt, 1.8 ns at ss_cold, 1.9 ns at sf_cold and 2.0 ns at ff_hot, the search ends at the
+codes that it finds with the outputs at 0.2 ns, on parts that need codes near -8 and +8 (``calibration_late`` with
+its budget moved, extracted amplifier, 26 December 2026). ``calibration_late`` holds the outputs at 1.2 ns in CI.
 
 Modes
 -----
@@ -177,12 +183,16 @@ Sense amplifier
    * - half units
      - 0.19/0.21, one a side
      - 0.48 to 0.49 of a unit's step at tt and ff_hot, because the channel is about 0.09 um shorter than drawn
+   * - trim decode and line drivers
+     - inverters 1.2/0.6, NOR 1.2 stacked and 0.3, line 1.2/0.8
+     - a code that reaches the pins 1.2 ns after the rising edge switches the lines, and the D nodes recover, before
+       SE
 
 The layout places the input pair as a common centroid with dummies, the two trim arrays mirrored about the axis
 as rows of unit fingers with dummies, with each half unit at the end of its array's bottom row, and the decaps
 symmetrically. Q and QB carry 2.0 and 1.9 fF of wiring, DP and DN 11.0 fF, and INP and INN agree within
 0.011 fF in total and within 0.01 fF in every coupling to a switching net (extraction of 26 December 2026). The
-cell is 2473 um2. It passes the kit's DRC, LVS against cells/sense_amp.spice and the project's own measurement
+cell is 2508 um2. It passes the kit's DRC, LVS against cells/sense_amp.spice and the project's own measurement
 of LU.b and the wide-metal spacing rules (``make rules``).
 
 .. figure:: sense_amp_layout.png
@@ -449,27 +459,27 @@ so at TRIM +31 and -31 the comparison is one of the delay law alone. Parameters 
      - 0.20
      - 0.34
    * - LSB positive, negative (mV)
-     - 1.43, 1.44
-     - 1.05, 1.10
-     - 2.01, 2.05
-     - 1.15, 1.13
-     - 1.85, 1.87
+     - 1.39, 1.40
+     - 1.05, 1.05
+     - 1.98, 2.02
+     - 1.12, 1.13
+     - 1.80, 1.85
    * - t0, tau of a 1 (ps)
-     - 269, 34.4
-     - 435, 40.0
-     - 194, 35.2
-     - 340, 33.5
-     - 238, 38.9
+     - 270, 34.5
+     - 436, 39.8
+     - 195, 35.2
+     - 340, 33.6
+     - 238, 39.0
    * - t0 of a 0 (ps)
-     - 81.0
+     - 81.3
      - 134.7
-     - 59.6
-     - 115.9
+     - 59.5
+     - 116.1
      - 66.3
    * - delay of a 1 per unit code (ps)
-     - 0.35
-     - 0.09
-     - 0.65
+     - 0.34
+     - 0.07
+     - 0.64
      - 0.30
      - 0.57
    * - model's split at SE (mV)
@@ -477,7 +487,7 @@ so at TRIM +31 and -31 the comparison is one of the delay law alone. Parameters 
      - 144
      - 165
      - 125
-     - 187
+     - 186
 
 .. figure:: delay_split.png
 
@@ -511,45 +521,45 @@ the design's sigma of 8 mV no draw reaches the ends of the trim range; a second 
      - above 3 mV
      - codes at +/-31
    * - tt
-     - 0.72
+     - 0.70
      - 0
-     - 14.02
-     - 3
+     - 15.13
      - 5
-     - 5, 6
+     - 7
+     - 7, 10
    * - ss_cold
-     - 0.57
+     - 0.52
      - 0
      - 25.83
-     - 29
-     - 38
-     - 39, 32
+     - 33
+     - 44
+     - 38, 44
    * - ff_hot
-     - 1.04
+     - 1.03
      - 0
-     - 1.04
+     - 1.03
      - 0
      - 0
      - 0, 0
    * - sf_cold
-     - 0.58
+     - 0.56
      - 0
-     - 22.70
+     - 23.53
      - 22
-     - 28
-     - 25, 27
+     - 33
+     - 28, 29
    * - fs_hot
-     - 0.94
+     - 0.95
      - 0
-     - 0.94
+     - 2.39
      - 0
      - 0
      - 1, 0
 
 Residuals are in mV and counts of 2,000 (``make records`` of 26 December 2026, with the search rounding and the
-parameters fitted again). With 8 mV no residual exceeds half a step of the trim. The misses of the 16 mV set
-are offsets beyond the trim's reach at the slow corners (33 mV at ss_cold in the model), where the code saturates
-at +31 or -31 as it should. The model's trim is linear, so it leaves out what the transistor row adds: a local
+parameters fitted again). With 8 mV every residual lies within about half a step of the trim. The misses of the
+16 mV set are offsets beyond the trim's reach, most of them at the slow corners (33 mV at ss_cold in the model),
+where the code saturates at +31 or -31 as it should. The model's trim is linear, so it leaves out what the transistor row adds: a local
 step near code 0 that is larger than the average, the change of the trim's effect between calibration and read,
 the carry and noise.
 
@@ -594,7 +604,7 @@ a failing one:
      - Row that must fail
    * - pass_gate_long.patch
      - the cell's Q-side pass gate entered 1.3 um long instead of 0.13 um
-     - ``model_bitline_split`` (the model's split at SE)
+     - ``model_bitline_split_sf_cold`` (the model's split at SE at sf_cold)
    * - write_window_long.patch
      - the write window built of five long stages instead of three
      - ``write_end_slow_hot``

@@ -301,9 +301,9 @@ Logic's port timing
 The flow script's first constraints had every input arriving 1 ns after the rising edge and every output needed
 1 ns before the next one. Neither is the read path's timing. DOUT is decided in the access phase and settles
 about 3.6 ns after the rising edge at ss_cold (SE 0.53 ns after the CLK fall, decision 0.56 ns), and the logic's
-outputs set up the next access, so they must settle in the precharge phase, before the CLK fall. The SDC now
-gives DOUT 4.0 ns and the outputs 2.0 ns from the rising edge. The slow corner's setup slack went from 2.73 ns to
-0.28 ns and stays positive.
+outputs set up the next access, so they must settle in the precharge phase, before the CLK fall. The SDC then
+gave DOUT 4.0 ns and the outputs 2.0 ns from the rising edge (the outputs now have 1.2 ns, see the note on the
+trim code below). The slow corner's setup slack went from 2.73 ns to 0.28 ns and stays positive.
 
 Model faults that the model did not see
 ---------------------------------------
@@ -432,3 +432,22 @@ timing block's pulse of about 1.0 ns at sf_cold, with the amplifier's load on th
 at the mean less 3 sigma, so the row takes the write through the product's path (``cell_write``). The disturb
 bench's other cells first had no initial conditions, and the operating point picked their states by luck; every
 cell now starts from a stated value.
+
+Trim code too slow for the logic's output budget
+------------------------------------------------
+
+The logic's SDC gave its outputs 2.0 ns after the rising edge, while every calibration bench had them at the pins
+about 0.2 ns after it. ``calibration_late`` holds them back to the end of the budget, on parts with 4 fF on DP or
+on DN, which need codes near -8 and +8. At 2.0 ns the search ended at -16 and +16 at ss_cold and at +16 and -3 at
+sf_cold (extracted amplifier, 26 December 2026).
+
+T4B and TRIM5B each carry about 20 fF of wiring to both sides of the cell and were driven by 0.3/0.15 um
+inverters, with 0.6 um NOR stacks and line pull-ups. At ss_cold a line crossed mid-rail 0.64 ns after its bit for
+a unit turning on and later for one turning off. The units' channel charge then pulled their D node down by about
+140 mV, which the 0.5 um reset PMOS restores with a time constant of about 0.19 ns, so DP and DN still differed by
+68 mV when SE rose. The inverters are now 1.2/0.6 um, the NOR stacks and line pull-ups 1.2 um and the NORs' NMOS
+0.3 um, in a driver PMOS row 0.6 um taller, and a line crosses mid-rail 0.40 ns (on) and 0.57 ns (off) after its
+bit at ss_cold. A code at 2.0 ns still ended a step off at every corner but ff_hot. So did a 1.0 um reset PMOS
+or a 0.5 um PMOS between DP and DN at ss_cold, tried in scratch runs with a faster decode, and either would load
+SE in every read. The logic's budget is therefore 1.2 ns, which the routed logic meets and the amplifier tolerates
+with at least 0.4 ns to spare (the datasheet's Timing section).

@@ -542,3 +542,21 @@ sense node as the kit's LVS expects.
      - None in this change. The datasheet states that the residual offset is judged at a common mode about
        60 mV below VDD, and where the step and a read differ.
      - ``residual_offset`` (its printed ``input_below_vdd_mv``).
+
+Logic's output budget
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 36 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - breaks the residual offset at ss_cold and sf_cold
+     - Outputs at the SDC's 2.0 ns: trim lines and D nodes unsettled at SE, codes of 16 instead of 8.
+     - Faster trim decode and line drivers; output budget 1.2 ns.
+     - Row ``residual_offset_late_outputs``.

@@ -443,7 +443,7 @@ def build():
                  [["T0B"], ["T1B"], ["T2B"], ["T3B"], ["T4B"], ["THB"], ["TRIM5B"], ["TRIM5"],
                   enables + [f"TRIM{k}" for k in range(5)] + ["TRIMH"]])
     r1.gate_channel = c1
-    r2 = Row(c1.top + 0.5 + 0.6 + 0.34, False, None, c1)
+    r2 = Row(c1.top + 0.5 + 1.2 + 0.34, False, None, c1)
     c2 = Channel(r2.edge + 0.25 + 0.5,
                  [["VDD"], [f"X1P{k}" for k in BITS] + [f"X1N{k}" for k in BITS], enables + complements,
                   [], ["TP0", "TN0"], ["TP1", "TN1"], ["TP2", "TN2"], ["TP3", "TN3"], ["TP4", "TN4"],
@@ -470,8 +470,8 @@ def build():
     decode = [(f"TRIM{i}", f"T{i}B") for i in range(5)] + [("TRIM5", "TRIM5B"), ("TRIMH", "THB")]
     for i, (bit, out) in enumerate(decode):
         x = (i - 3) * 1.1
-        d.device("nmos", 0.15, 0.13, 1, None, r1, ["VSS", out], bit, centre=x)
-        d.device("pmos", 0.3, 0.13, 1, None, r2, ["VDD", out], bit, centre=x)
+        d.device("nmos", 0.6, 0.13, 1, None, r1, ["VSS", out], bit, centre=x)
+        d.device("pmos", 1.2, 0.13, 1, None, r2, ["VDD", out], bit, centre=x)
         d.spine(out, x + 0.285, [c0, c1, c2])
         d.label(bit, METAL3, x, c1.y(bit))
 
@@ -485,17 +485,17 @@ def build():
             x = -8.59 - 3.3 * slot
             enable, line, middle = f"ENP{k}", f"TP{k}", f"X1P{k}"
             bit, select = (f"T{k}B", "TRIM5B") if k != "H" else ("THB", "TRIM5")
-            d.device("nmos", 0.15, 0.13, 1, None, r1, ["VSS", enable], bit, side, centre=x)
-            d.device("nmos", 0.15, 0.13, 1, None, r1, [enable, "VSS"], select, side, centre=x + 1.1)
+            d.device("nmos", 0.3, 0.13, 1, None, r1, ["VSS", enable], bit, side, centre=x)
+            d.device("nmos", 0.3, 0.13, 1, None, r1, [enable, "VSS"], select, side, centre=x + 1.1)
             d.device("nmos", 0.8, 0.13, 1, None, r1, ["VSS", line], enable, side, centre=x + 2.2)
-            d.device("pmos", 0.6, 0.13, 1, None, r2, ["VDD", middle], bit, side, centre=x)
-            d.device("pmos", 0.6, 0.13, 1, None, r2, [middle, enable], select, side, centre=x + 1.1)
-            d.device("pmos", 0.6, 0.13, 1, None, r2, ["VDD", line], enable, side, {line: local}, centre=x + 2.2)
+            d.device("pmos", 1.2, 0.13, 1, None, r2, ["VDD", middle], bit, side, centre=x)
+            d.device("pmos", 1.2, 0.13, 1, None, r2, [middle, enable], select, side, centre=x + 1.1)
+            d.device("pmos", 1.2, 0.13, 1, None, r2, ["VDD", line], enable, side, {line: local}, centre=x + 2.2)
             d.spine(enable, x + 1.355, [c0, c1, c2], side)
             d.spine(line, x + 2.455, [c0, (c2, local), c2], side)
         d.tie("ptap1", -26.805, r1, "VSS", side)
         d.tie("ntap1", -27.425, r2, "VDD", side)
-    d.rect(NWELL, -27.8, r2.edge - 1.4, 27.8, r2.edge + 0.4)
+    d.rect(NWELL, -27.8, r2.edge - 2.0, 27.8, r2.edge + 0.4)
 
     # Input pair, common centroid with dummies, and the tail at the centre
     dummy = ("nmos", 1.5, 0.25, 1, ["VSS", "VSS"], "VSS")
