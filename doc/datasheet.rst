@@ -393,15 +393,16 @@ Trim transfer
 .. figure:: trim_transfer.png
 
    Trip point against trim code, sense amplifier alone with stiff inputs, extracted, tt (``make
-   trim-transfer``: a ``trim_transfer`` run of 26 December 2026 on the design with the half units, 649 s of CPU).
+   trim-transfer``: a ``trim_transfer`` run of 26 December 2026 on the design with the faster trim decode,
+   699 s of CPU).
 
-The trip point moves by 2.03 mV a code on average on either side at tt. The steps are not equal: about 2.32 mV a
-code up to magnitude 15 and 1.88 mV above, because the 16-unit group moves the trip point by only about 14.7 steps
-of the lower bits, and the steps near code 0 are 2.3 to 2.9 mV. The transfer is compressive at every corner: at
+The trip point moves by 2.00 mV a code on average on either side at tt. The steps are not equal: about 2.31 mV a
+code up to magnitude 15 and 1.87 mV above, because the 16-unit group moves the trip point by only about 14.6 steps
+of the lower bits, and the steps near code 0 are 2.5 to 2.9 mV. The transfer is compressive at every corner: at
 ff_hot the steps near code 0 are 3.6 to 4.3 mV against a mean of 3.13 mV (a run of the design before the half
 units), and with the inputs on the bitlines about 4.4 mV against 2.26 mV. A truncating search leaves up to one
 such local step, and the rounding search half of it. At the carry from 15 to 16 the trip point steps back, by
-0.58 mV on the positive side and 0.56 mV on the negative side. The step back is an overlap, which the search
+0.85 mV on the positive side and 0.84 mV on the negative side. The step back is an overlap, which the search
 tolerates: it still ends within one forward step of the offset, and the transistor rows of the residual offset
 include it. The design notes give its cause and why the drivers stay as they are.
 
@@ -619,8 +620,8 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench at the crossings of the specification's ranges that the
-five corners leave out (outside CI; the run of 26 December 2026 on the design with the margins work, the
-amplifier extracted from its layout, the other blocks on the schematic; 16.4 min on two cores beside other
+five corners leave out (outside CI; the run of 26 December 2026 on the design with the faster trim decode, the
+amplifier extracted from its layout, the other blocks on the schematic; 14.7 min on two cores beside other
 work). Every block worked at every crossing. An earlier run, before the write window was shortened, found one
 case that missed a block requirement, and it was mended: at ss process, 1.08 V and 125 C the write pulse ended
 2.66 ns after the CLK fall, after CLK rose. The write window is now three long stages instead of five, and the
@@ -643,56 +644,56 @@ for that row).
      - 288
      - 0.101
      - 0.72
-     - 58.6
+     - 57.9
      - 0
    * - ss, 1.08 V, 125 C
      - 39.0
      - 211
      - 0.219
      - 1.12
-     - 55.8
+     - 54.8
      - 0.039
    * - ff, 1.08 V, 125 C
      - 60.4
      - 173
      - 0.130
      - 0.72
-     - 71.5
+     - 70.5
      - 0.039
    * - ff, 1.32 V, -40 C
      - 122.3
      - 251
      - 0.063
      - 0.50
-     - 74.1
+     - 73.4
      - 0.039
    * - tt, res and cap wcs
      - 73.8
      - 237
      - 0.111
      - 0.75
-     - 62.6
+     - 61.9
      - 0
    * - tt, res and cap bcs
      - 73.8
      - 237
      - 0.111
      - 0.75
-     - 63.0
+     - 62.1
      - 0.039
    * - ss, -40 C, cap bcs
      - 40.2
      - 248
      - 0.224
      - 1.00
-     - 41.5
-     - 0.078
+     - 40.8
+     - 0.039
    * - ff, 125 C, cap wcs
      - 101.9
      - 184
      - 0.078
      - 0.59
-     - 94.5
+     - 93.5
      - 0.078
 
 Read current, read SNM, write time and precharge come from ``cell_read``, ``cell_snm``, ``write`` and
