@@ -203,8 +203,8 @@ Performance
 -----------
 
 Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026 on the design with the margins work (commit bb82948), with the sense amplifier extracted from its
-layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
+26 December 2026 on the design with the faster trim decode (commit 735b863), with the sense amplifier extracted from
+its layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
@@ -228,38 +228,46 @@ layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold
    * - smallest split at BLM/BLBM when SE rises, mV (``checkerboard``)
      - >= 80
      - 147.2
-     - 126.5
+     - 124.7
      - 138.3
-     - 96.8
-     - 165.8
+     - 96.7
+     - 165.7
    * - SE to DOUT, 80 mV, 10 fF, worst of TRIM 0, +31 and -31, ns (``sense_delay``)
      - <= 1.0
      - 0.378
      - 0.548
-     - 0.314
+     - 0.315
      - 0.444
      - 0.365
    * - residual offset after trim, worst of 16 samples, mV (``residual_offset``)
      - <= 5 (stretch 3)
-     - 1.08
-     - 1.04
-     - 2.44
-     - 1.27
-     - 1.84
+     - 1.34
+     - 1.60
+     - 1.87
+     - 1.14
+     - 2.19
+   * - residual offset with the logic's outputs at 1.2 ns, parts needing codes near -8 and +8, mV
+       (``calibration_late``)
+     - <= 5
+     - 
+     - 0.05
+     - 
+     - 0.38
+     - 
    * - trim range at TRIM +31 and -31, stiff inputs, mV (``trim_range``)
      - >= 30
-     - 63.0
-     - 41.5
-     - 95.9
-     - 44.1
-     - 90.9
+     - 62.1
+     - 40.8
+     - 94.7
+     - 43.4
+     - 89.8
    * - trim reach with the inputs on the bitlines, mV (``sense_delay``)
      - >= 30
-     - 43.8
-     - 32.2
-     - 61.9
-     - 34.9
-     - 57.1
+     - 43.5
+     - 32.0
+     - 61.4
+     - 34.4
+     - 55.5
    * - calibration cycles, reset release to READY (``calibration``)
      - <= 64
      - 7
@@ -267,23 +275,23 @@ layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold
      - 
      - 
      - 
-   * - read energy per cycle, fJ: timing block 209.8, column 78.5, amplifier 188.0 (``read_energy``)
+   * - read energy per cycle, fJ: timing block 209.8, column 78.5, amplifier 188.2 (``read_energy``)
      - <= 600 (own row 480)
-     - 476.3
+     - 476.5
      - 
      - 
      - 
      - 
    * - model's SE to DOUT against the transistors', largest difference, % (``model_agreement``)
      - <= 15
-     - 3.73
-     - 4.36
-     - 2.44
-     - 3.70
-     - 2.70
+     - 3.83
+     - 4.46
+     - 2.32
+     - 3.69
+     - 2.54
 
 In ``sense_delay`` the 80 mV is applied from TRIM 0's zero and from the trip points of TRIM +31 and -31, as a
-calibrated part reaches those codes only against an offset of its own; it lands between 78.9 and 80.3 mV past
+calibrated part reaches those codes only against an offset of its own; it lands between 79.0 and 80.4 mV past
 its reference. The worst case is a 1, which DOUT shows once the latch has decided. A 0 is on DOUT shortly after
 SE, when SE pulls it low. The same 80 mV from zero at TRIM +31 and -31, which no row reads, is decided correctly
 at every corner (at most 0.57 ns), because the trim's reach with the inputs on the bitlines stays under 80 mV.
@@ -297,8 +305,8 @@ corner (58 to 63 mV), where a nominal read's bitlines sit 41 mV below VDD at sf_
 the calibration's step puts them 57 to 73 mV below it.
 
 The logic's rows, each run once: ``logic_bench`` 0 failures in 6974 checks, ``logic_reset`` 0 unknown outputs in
-9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.30 and 0.43 ns at the slow corner
-and 0.72 and 0.18 ns at the fast corner.
+9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.19 and 0.40 ns at the slow corner
+and 0.73 and 0.17 ns at the fast corner. The slow corner's setup slack is that of CAL against the outputs' 1.2 ns.
 
 Rows of the project's own:
 
@@ -311,7 +319,7 @@ Rows of the project's own:
      - Worst, where
    * - untrimmed offset sigma over 16 samples, mV (``sa_offset``)
      - <= 9 at tt
-     - 5.79 at tt; 4.49 at ss_cold and 4.53 at sf_cold (printed)
+     - 6.09 at tt; 5.54 at ss_cold and 5.56 at sf_cold (printed)
    * - split at SE for the weakest of 16 cells, mV (``cell_split``)
      - >= 80
      - 90.8 at sf_cold
@@ -320,7 +328,7 @@ Rows of the project's own:
      - 175.5 at fs_hot
    * - read energy per cycle at tt, fJ (``read_energy``)
      - <= 480
-     - 476.3
+     - 476.5
    * - trip point after a 1 against after a 0, mV (``sa_hysteresis``)
      - <= 0.5
      - 0.12 at ff_hot
@@ -329,10 +337,10 @@ Rows of the project's own:
      - 305 at ff_hot
    * - offset the trim cancels with the inputs on the bitlines, mV (``sense_delay``)
      - >= 30
-     - 32.2 at ss_cold
+     - 32.0 at ss_cold
    * - write pulse end after the CLK fall at ss, 1.08 V, 125 C, ns (``timing_phases``)
      - <= 2.5
-     - 2.22
+     - 2.21
    * - read SNM, mean less 3 sigma over 16 samples, mV (``cell_snm``)
      - >= 0
      - 140.5 at fs_hot (sigma 10.7), 142.9 at ff_hot (sigma 10.8)
@@ -350,7 +358,7 @@ Rows of the project's own:
      - 0 flips; 326.3 worst, 317.1 mean less 3 sigma, 289.2 mean less 5.7 sigma (goal), all at fs_hot
    * - the model's split at SE, nominal cell, mV (``model_agreement``)
      - >= 80
-     - 126.6 at sf_cold
+     - 125.3 at sf_cold
    * - the model's SE to DOUT, 80 mV, worst of TRIM 0, +31 and -31, ns (``model_agreement``)
      - <= 1.0
      - 0.542 at ss_cold
@@ -364,7 +372,8 @@ The untrimmed sigma over 16 samples moves by about a fifth from one set of draws
 of the extracted netlist draws the devices in another order. Three layouts of 25 and 26 December 2026 that
 differed only in wiring and in the trim units' width gave 5.6, 8.1 and 9.0 mV. The latch PMOS then went from
 1.2/0.13 to 1.8/0.2 um, which took its share from about 4.4 to 3.0 mV, and the row read 8.0 mV. With the half
-units and the new buffer of TRIMH every device is drawn afresh again, and the row reads 5.79 mV.
+units and the new buffer of TRIMH every device was drawn afresh again (5.79 mV), and once more with the faster
+trim decode, and the row reads 6.09 mV.
 
 The cell's rows hold each margin at its mean less 5.7 sigma, through a row on the mean less 3 sigma and a goal
 that takes 2.7 sigma more from the row on sigma. We want a 64-bit block to lose at most 1 ppm to read stability
@@ -495,7 +504,7 @@ so at TRIM +31 and -31 the comparison is one of the delay law alone. Parameters 
    SE to DOUT against the split at TRIM 0, transistors (points) and the model (lines), five corners (``make
    model-params``, 26 December 2026; the amplifier extracted, the column on the schematic).
 
-The model follows the transistors within 4.4% on the row's cases at every corner (CI run of 26 December 2026).
+The model follows the transistors within 4.5% on the row's cases at every corner (CI run of 26 December 2026).
 Away from 80 mV it is less close: the logarithm is straight, while the latch is slower than it at 10 mV (0.72
 against 0.63 ns at ss_cold) and saturates above 200 mV. The trim is linear on each side, so the model leaves out
 the step back at the carry and the larger local step near code 0. Its split at SE is 6 to 13% above the
@@ -709,8 +718,7 @@ CPU time
 ``.ci/run`` prints its own CPU time at its end, user and system of its shell and of everything that the shell
 waited for, and every simulation run prints its own (``cpu_s``, from the process's clock ticks, and for a command
 bench its own and its children's), which ``python3 -m tuplatch.cpu_report`` sums by bench. The run of
-26 December 2026 on commit bb82948, eight runs at a time on eight cores, while two record runs of
-``make model-params`` and one each of ``make trim-transfer`` and ``make plots`` shared the machine:
+26 December 2026 on commit 735b863, eight runs at a time on eight cores with nothing else running:
 
 .. list-table::
    :header-rows: 1
@@ -722,67 +730,71 @@ bench its own and its children's), which ``python3 -m tuplatch.cpu_report`` sums
      - What it simulates
    * - ``sa_alone``
      - 5
-     - 108
+     - 130
      - the amplifier alone, SE to DOUT at 80 mV (signoff/sense_amp.toml)
    * - ``residual_offset``
      - 80
-     - 3926
+     - 5319
      - one search after reset, then the input bisected from READY (16 samples a corner)
    * - ``checkerboard``
      - 5
-     - 1623
+     - 2619
      - reset, calibration, 64 writes and 64 reads of the whole read path
    * - ``model_agreement``
      - 5
-     - 616
+     - 1076
      - the model's characterisation (trip points at TRIM 0, +31 and -31, 22 decisions), then the model in Icarus
    * - ``sa_offset``
      - 48
-     - 509
+     - 740
      - the amplifier's untrimmed offset, 16 samples at three corners
    * - ``cell_split``
      - 37
-     - 461
+     - 628
      - a column read through the real timing, 16 samples at two corners
    * - ``sense_delay``
      - 5
-     - 324
+     - 422
      - trip points at TRIM +31 and -31, then ten decisions
+   * - ``calibration_late``
+     - 4
+     - 334
+     - the calibration bench with the logic's outputs at 1.2 ns, on two parts at two corners
    * - ``cell_write``
      - 16
-     - 210
+     - 303
      - a cell written to 1 and back to 0 through the timing block's pulse, 16 samples
    * - ``sa_hysteresis``
      - 5
-     - 206
+     - 247
      - trip point after a 1 and after a 0
    * - ``trim_range``
      - 5
-     - 199
+     - 215
      - input bisected at TRIM +31, 0 and -31
    * - ``cell_disturb``
      - 16
-     - 172
+     - 211
      - a read of a row with a 1.5 ns word line, then the trip point of the bumped node, 16 samples
    * - ``read_energy``
      - 1
-     - 86
+     - 129
      - calibration, then 8 reads of mixed data
    * - ``logic_flow``
      - 1
-     - 67
+     - 87
      - the logic through the stock flow, then timed at the slow and fast corners
    * - ``calibration``
      - 1
-     - 50
+     - 80
      - column and amplifier with the logic, reset to READY
    * - ``timing_phases``
      - 1
-     - 20
+     - 24
      - the timing block's edges at slow process, 1.08 V and 125 C
    * - ``cell_snm``
      - 32
-     - 13
+     - 18
      - the cell's butterfly curves in hold and read, 16 samples at two corners
    * - ``sa_noise``
      - 5
@@ -797,30 +809,30 @@ bench its own and its children's), which ``python3 -m tuplatch.cpu_report`` sums
      - 0
      - the logic's bench around the model in Icarus
    * - planted fault, ``model_agreement``
-     - 5
-     - 668
-     - the faulted row on a patched copy
+     - 1
+     - 183
+     - the faulted row (sf_cold alone) on a patched copy
    * - planted fault, ``timing_phases``
      - 1
-     - 17
+     - 28
      - the faulted row on a patched copy
    * - planted fault, ``logic_bench``
      - 1
-     - 0
+     - 1
      - the faulted row on a patched copy
 
-The runs add up to 9,169 s for ``signoff/tuplatch.toml`` and 108 s for ``signoff/sense_amp.toml``. The shell
-measured 9,350 s for the whole ``.ci/run`` in 30 minutes of wall time: 21 s for the set-up, build and tests, 129 s
+The runs add up to 12,665 s for ``signoff/tuplatch.toml`` and 130 s for ``signoff/sense_amp.toml``. The shell
+measured 12,888 s for the whole ``.ci/run`` in 31 minutes of wall time: 25 s for the set-up, build and tests, 154 s
 more for the sense amplifier's configuration (DRC, LVS, extraction, its row and fault) and the rest for
-``signoff/tuplatch.toml``, whose simulations are all but about 30 s of it. That is within the 10,000 s budget. The
-same commit's parent took 9,784 s on a machine with nothing else running, and commit 02a9450, which adds only
-the records and documents, 9,566 s in 26 minutes, also with nothing else running. The figure moves by several
-percent from run to run of the same circuits: ``residual_offset`` alone took 3,681, 3,926 and 4,166 s in those
-three runs. On two cores the sign-off would take about 9,350 / 2 s, or 78 minutes, and the
-longest single run is a ``checkerboard`` run of about 330 s.
+``signoff/tuplatch.toml``. That is over the 10,000 s budget, and the list of open items (signoff/pending) carries
+it.
 
-The design before this work took 8,727 s by the same count (a run of 26 December 2026 beside other work), while
-its closing note had summed 8,336 s of simulation from run times, which are not CPU time and leave out the build,
-the tests, the layout checks and the sign-off's own work. The cell's rows (395 s) and the larger circuits took the
-figure up; a 10 ps step in ``sa_offset`` and ``trim_range`` instead of 5 ps took about 440 s back, with the same
-figures within one bracket of their bisections.
+The machine of that run is much slower than the one on which the design before the faster trim decode measured
+9,350 to 9,784 s. Its ``calibration`` run at tt, 50 s in that CI run, took 67 and 72 s here, and side by side on
+this machine the two designs took 67 and 68 s for it, 467 and 482 s for a ``checkerboard`` run and 199 and 201 s
+for a ``model_agreement`` run at tt (the earlier design first). The late-output row adds 334 s, and aiming the
+planted pass-gate fault at one corner saves four of the five characterisations that it reran (about 860 s here),
+so the earlier design would measure about 13,100 s on this machine. The figure also moves with the machine's load:
+a whole run of commit 7ea9491, which differs only by 5 ps in the late-output bench, measured 10,943 s while record
+runs shared the machine for its first twelve minutes. On two cores the sign-off would take about 12,888 / 2 s, or
+107 minutes, and the longest single run is a ``checkerboard`` run of about 550 s.

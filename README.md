@@ -30,7 +30,7 @@ within 15% of the transistors' at every corner.
 
 ## Results
 
-Figures from the whole `signoff run signoff/tuplatch.toml` of the `.ci/run` of 26 December 2026 (commit bb82948,
+Figures from the whole `signoff run signoff/tuplatch.toml` of the `.ci/run` of 26 December 2026 (commit 735b863,
 five corners; 16 fixed-seed mismatch samples for the residual offset and the cell's rows), with the sense amplifier
 extracted from its layout and every other block on the schematic with the kit's junctions and estimated wire
 loads.
@@ -39,25 +39,28 @@ loads.
 |---|---|---|---|---|
 | function at tt: reset, calibration, 64 writes and 64 reads | 0 errors | 0 errors | tt | met |
 | checkerboard at every corner | 0 errors | 0 errors | all five | met |
-| bitline split at BLM/BLBM when SE rises | at least 80 mV | 96.8 mV | sf_cold | met |
-| residual offset after the start-up trim | at most 5 mV | 2.44 mV | ff_hot, worst of 16 | met, extracted amplifier |
-| residual offset, stretch | at most 3 mV | 2.44 mV | ff_hot, worst of 16 | met, extracted amplifier |
-| trim range (either sign), stiff inputs | at least 30 mV | 41.5 mV | ss_cold | met, extracted amplifier |
+| bitline split at BLM/BLBM when SE rises | at least 80 mV | 96.7 mV | sf_cold | met |
+| residual offset after the start-up trim | at most 5 mV | 2.19 mV | fs_hot, worst of 16 | met, extracted amplifier |
+| residual offset, stretch | at most 3 mV | 2.19 mV | fs_hot, worst of 16 | met, extracted amplifier |
+| residual offset with the logic's outputs at their 1.2 ns budget, parts needing codes near -8 and +8 | at most 5 mV | 0.38 mV | sf_cold; codes -8 and +8 at ss_cold and sf_cold | met, extracted amplifier |
+| trim range (either sign), stiff inputs | at least 30 mV | 40.8 mV | ss_cold | met, extracted amplifier |
 | sense enable to data out, 80 mV, 10 fF | at most 1.0 ns | 0.548 ns | ss_cold | met, extracted amplifier |
 | calibration cycles from reset release to READY | at most 64 | 7 | tt | met |
-| read energy per cycle | at most 600 fJ | 476.3 fJ (timing 209.8, column 78.5, amplifier 188.0 fJ) | tt | met |
-| read energy, the project's own reserve | at most 480 fJ | 476.3 fJ | tt | met |
-| model's SE to DOUT against the transistors | at most 15% | 4.36% | ss_cold | met, extracted amplifier |
+| read energy per cycle | at most 600 fJ | 476.5 fJ (timing 209.8, column 78.5, amplifier 188.2 fJ) | tt | met |
+| read energy, the project's own reserve | at most 480 fJ | 476.5 fJ | tt | met |
+| model's SE to DOUT against the transistors | at most 15% | 4.46% | ss_cold | met, extracted amplifier |
 | bit cell read SNM, mean less 5.7 sigma | at least 0 | 111.7 mV | fs_hot, 16 samples | met, schematic cell |
 | bit cell write, pulse left at the mean less 5.7 sigma | at least 30% | 54.0% | sf_cold, 16 samples | met, schematic cell |
 | bit cell read disturb: flips, margin at the mean less 5.7 sigma | 0, at least 0 | 0, 289.2 mV | fs_hot, 16 samples | met, schematic cell |
 | logic's bench around the model | 0 failures | 0 of 6974 checks | once | met |
 | logic's reset test | 0 unknown outputs | 0 | once | met |
 | logic's flow: violations | 0 | 0 | routed | met |
-| logic's flow: setup, hold slack (5% derate) | at least 0 | 0.30, 0.18 ns | slow, fast | met |
+| logic's flow: setup, hold slack (5% derate), outputs due 1.2 ns after the rising edge | at least 0 | 0.19, 0.17 ns | slow, fast | met |
 
-That `.ci/run` printed 9,350 s of CPU time (user and system, measured by its shell), within the 10,000 s
-budget; the datasheet gives each bench's share.
+That `.ci/run` printed 12,888 s of CPU time (user and system, measured by its shell), over the 10,000 s budget,
+which the list of open items (signoff/pending) carries. Its machine runs the same simulations 35 to 60% slower
+than the one on which the previous design measured 9,350 to 9,784 s, and would have put that design at about
+13,100 s; the datasheet gives each bench's share and the comparison.
 
 The sense amplifier alone (`signoff run signoff/sense_amp.toml`) passes the kit's DRC, LVS and extraction, and
 SE to DOUT at 80 mV on its extracted netlist. The datasheet (doc/datasheet.rst) gives the per-corner tables, the
@@ -70,7 +73,8 @@ with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module (`klayout
 IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` is a tool that the
 project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off; a run with rows
 in the pending list (signoff/pending) ends `SIGNOFF OPEN`. Both configurations ended `SIGNOFF PASS` in the
-`.ci/run` of 26 December 2026, with nothing pending.
+`.ci/run` of 26 December 2026. The one open item is that run's CPU time, a row of the project's own that no check
+of `signoff` reads.
 
 Run the main job, the whole read path at the typical corner (reset, calibration, checkerboard write and read of
 all 64 cells):
