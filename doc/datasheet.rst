@@ -71,14 +71,14 @@ the amplifier has no hysteresis and the calibration cancels that small shift wit
 an input within a fraction of a millivolt of the trip point at ss_cold the latch can resolve so late that DOUT
 changes in the first 0.2 ns of the precharge, after the logic has sampled it.
 
-After reset release the logic raises CAL for seven cycles. CAL holds the equalizer on and the word lines off,
-so the amplifier sees column 0's bitlines shorted together. As PREB ends each precharge in calibration, a step
-through two small capacitors lowers both sense nodes by about half a split, so the search runs at a read's
-common mode, where the trim's effect is what a read will see. The first decision sets the
-trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. During those five the logic also asserts TRIMH,
-which adds a half-size trim unit on the side opposite the trim. A bit is kept only while the offset still
-exceeds the code less half a step, so the search ends at the code nearest the offset rather than the one below
-it. READY then rises, TRIMH falls and the trim stays frozen.
+After reset release the logic raises CAL for seven cycles. CAL holds the equalizer on and the word lines off, so
+the amplifier sees column 0's bitlines shorted together. As PREB ends each precharge in calibration, a step
+through two small capacitors lowers both sense nodes by about half a split, so the search runs near the common
+mode of a nominal read. A read with a smaller split sits higher, where the trim's effect is larger. The first
+decision sets the trim's sign, and the next five set TRIM4 to TRIM0, one a cycle. During those five the logic also
+asserts TRIMH, which adds a half-size trim unit on the side opposite the trim. A bit is kept only while the offset
+still exceeds the code less half a step, so the search ends at the code nearest the offset rather than the one
+below it. READY then rises, TRIMH falls and the trim stays frozen.
 
 .. figure:: read_tt.png
 
@@ -299,10 +299,14 @@ at every corner (at most 0.57 ns), because the trim's reach with the inputs on t
 The trim's reach depends on how its inputs are driven. ``trim_range`` drives them from sources through
 1 kOhm; on the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and
 with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
-row above. The residual offset meets its stretch goal of 3 mV at every corner (worst 2.29 mV at fs_hot), because
-the search rounds and runs near a read's common mode. The residual bench bisects about 60 mV below VDD at every
-corner (58 to 63 mV), where a nominal read's bitlines sit 41 mV below VDD at sf_cold and 78 mV at fs_hot, and
-the calibration's step puts them 57 to 73 mV below it.
+row above. Bisected about 60 mV below VDD, the residual offset meets its stretch goal of 3 mV at every corner
+(worst 2.19 mV at fs_hot). At the higher common mode of a read with an 80 mV split the trim acts more strongly, so
+the code found in calibration moves the trip point further there. Bisected 33 mV below VDD, higher than an 80 mV
+read's 40 mV, the same 16 samples at ff_hot and fs_hot stay within 2.34 mV (a run of the residual bench with its
+common step cut from 0.45 to 0.30 V, outside CI, 26 December 2026). Their codes lie between -5 and +3, and a part
+with a larger code moves further. The residual bench bisects about 60 mV below VDD at every corner (58 to 63 mV),
+where a nominal read's bitlines sit 41 mV below VDD at sf_cold and 78 mV at fs_hot, and the calibration's step puts
+them 57 to 73 mV below it.
 
 The logic's rows, each run once: ``logic_bench`` 0 failures in 6974 checks, ``logic_reset`` 0 unknown outputs in
 9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.19 and 0.40 ns at the slow corner

@@ -41,7 +41,7 @@ loads.
 | checkerboard at every corner | 0 errors | 0 errors | all five | met |
 | bitline split at BLM/BLBM when SE rises | at least 80 mV | 96.7 mV | sf_cold | met |
 | residual offset after the start-up trim | at most 5 mV | 2.19 mV | fs_hot, worst of 16 | met, extracted amplifier |
-| residual offset, stretch | at most 3 mV | 2.19 mV | fs_hot, worst of 16 | met, extracted amplifier |
+| residual offset, stretch | at most 3 mV | 2.19 mV | fs_hot, worst of 16 | met at the residual bench's common mode (about 60 mV below VDD); 2.34 mV at fs_hot bisected 33 mV below VDD, above an 80 mV read's common mode (outside CI); extracted amplifier |
 | residual offset with the logic's outputs at their 1.2 ns budget, parts needing codes near -8 and +8 | at most 5 mV | 0.38 mV | sf_cold; codes -8 and +8 at ss_cold and sf_cold | met, extracted amplifier |
 | trim range (either sign), stiff inputs | at least 30 mV | 40.8 mV | ss_cold | met, extracted amplifier |
 | sense enable to data out, 80 mV, 10 fF | at most 1.0 ns | 0.548 ns | ss_cold | met, extracted amplifier |
