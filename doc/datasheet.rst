@@ -126,9 +126,10 @@ characterisation (``model_agreement``) and ``sense_delay`` in the CI run of 26 D
 
 The logic's output budget is set by the calibration. A new trim code must switch the trim lines, and the
 amplifier's D nodes must recover from the units' channel charge, before SE. With every output of the logic as late
-as 1.6 ns at fs_hot, 1.7 ns at tt, 1.8 ns at ss_cold, 1.9 ns at sf_cold and 2.0 ns at ff_hot, the search ends at the
-codes that it finds with the outputs at 0.2 ns, on parts that need codes near -8 and +8 (``calibration_late`` with
-its budget moved, extracted amplifier, 26 December 2026). ``calibration_late`` holds the outputs at 1.2 ns in CI.
+as 1.6 ns at fs_hot, 1.7 ns at tt, 1.8 ns at ss_cold, 1.9 ns at sf_cold and 2.0 ns at ff_hot, the search ends at
+the codes that it finds with the outputs at 0.2 ns, on parts that need codes near -8 and +8 (``calibration_late``
+with its budget moved, extracted amplifier, 26 December 2026). ``calibration_late`` holds the outputs at 1.2 ns in
+CI.
 
 Modes
 -----
@@ -202,9 +203,9 @@ of LU.b and the wide-metal spacing rules (``make rules``).
 Performance
 -----------
 
-Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of
-26 December 2026 on the design with the faster trim decode (commit 735b863), with the sense amplifier extracted from
-its layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
+Every figure below comes from the whole ``signoff run signoff/tuplatch.toml`` of the ``.ci/run`` of 26 December
+2026 on the design with the faster trim decode (commit 735b863), with the sense amplifier extracted from its
+layout and the other blocks on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V,
 125 C), sf_cold (1.08 V, -40 C), fs_hot (1.32 V, 125 C).
 
 .. list-table::
@@ -296,17 +297,17 @@ its reference. The worst case is a 1, which DOUT shows once the latch has decide
 SE, when SE pulls it low. The same 80 mV from zero at TRIM +31 and -31, which no row reads, is decided correctly
 at every corner (at most 0.57 ns), because the trim's reach with the inputs on the bitlines stays under 80 mV.
 
-The trim's reach depends on how its inputs are driven. ``trim_range`` drives them from sources through
-1 kOhm; on the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and
-with it the trim step, by about a fifth at ss_cold, so the reach that the calibration can use is the second
-row above. Bisected about 60 mV below VDD, the residual offset meets its stretch goal of 3 mV at every corner
-(worst 2.19 mV at fs_hot). At the higher common mode of a read with an 80 mV split the trim acts more strongly, so
-the code found in calibration moves the trip point further there. Bisected 33 mV below VDD, higher than an 80 mV
-read's 40 mV, the same 16 samples at ff_hot and fs_hot stay within 2.34 mV (a run of the residual bench with its
-common step cut from 0.45 to 0.30 V, outside CI, 26 December 2026). Their codes lie between -5 and +3, and a part
-with a larger code moves further. The residual bench bisects about 60 mV below VDD at every corner (58 to 63 mV),
-where a nominal read's bitlines sit 41 mV below VDD at sf_cold and 78 mV at fs_hot, and the calibration's step puts
-them 57 to 73 mV below it.
+The trim's reach depends on how its inputs are driven. ``trim_range`` drives them from sources through 1 kOhm; on
+the bitlines behind the mux the decision's common-mode kick lowers the input pair's overdrive and with it the trim
+step, by about a fifth at ss_cold, so the reach that the calibration can use is the second row above. Bisected
+about 60 mV below VDD, the residual offset meets its stretch goal of 3 mV at every corner (worst 2.19 mV at
+fs_hot). At the higher common mode of a read with an 80 mV split the trim acts more strongly, so the code found in
+calibration moves the trip point further there. Bisected 33 mV below VDD, higher than an 80 mV read's 40 mV, the
+same 16 samples at ff_hot and fs_hot stay within 2.34 mV (a run of the residual bench with its common step cut
+from 0.45 to 0.30 V, outside CI, 26 December 2026). Their codes lie between -5 and +3, and a part with a larger
+code moves further. The residual bench bisects about 60 mV below VDD at every corner (58 to 63 mV), where a
+nominal read's bitlines sit 41 mV below VDD at sf_cold and 78 mV at fs_hot, and the calibration's step puts them
+57 to 73 mV below it.
 
 The logic's rows, each run once: ``logic_bench`` 0 failures in 6974 checks, ``logic_reset`` 0 unknown outputs in
 9346 checks, and ``logic_flow`` 0 violations with setup and hold slacks of 0.19 and 0.40 ns at the slow corner
@@ -571,11 +572,11 @@ the design's sigma of 8 mV no draw reaches the ends of the trim range; a second 
      - 1, 0
 
 Residuals are in mV and counts of 2,000 (``make records`` of 26 December 2026, with the search rounding and the
-parameters fitted again). With 8 mV every residual lies within about half a step of the trim. The misses of the
-16 mV set are offsets beyond the trim's reach, most of them at the slow corners (33 mV at ss_cold in the model),
-where the code saturates at +31 or -31 as it should. The model's trim is linear, so it leaves out what the transistor row adds: a local
-step near code 0 that is larger than the average, the change of the trim's effect between calibration and read,
-the carry and noise.
+parameters fitted again). With 8 mV every residual lies within about half a step of the trim. The misses of
+the 16 mV set are offsets beyond the trim's reach, most of them at the slow corners (33 mV at ss_cold in the model),
+where the code saturates at +31 or -31 as it should. The model's trim is linear, so it leaves out what the
+transistor row adds: a local step near code 0 that is larger than the average, the change of the trim's effect
+between calibration and read, the carry and noise.
 
 .. figure:: residual_model.png
 
@@ -826,8 +827,8 @@ bench its own and its children's), which ``python3 -m tuplatch.cpu_report`` sums
      - the faulted row on a patched copy
 
 The runs add up to 12,665 s for ``signoff/tuplatch.toml`` and 130 s for ``signoff/sense_amp.toml``. The shell
-measured 12,888 s for the whole ``.ci/run`` in 31 minutes of wall time: 25 s for the set-up, build and tests, 154 s
-more for the sense amplifier's configuration (DRC, LVS, extraction, its row and fault) and the rest for
+measured 12,888 s for the whole ``.ci/run`` in 31 minutes of wall time: 25 s for the set-up, build and tests,
+154 s more for the sense amplifier's configuration (DRC, LVS, extraction, its row and fault) and the rest for
 ``signoff/tuplatch.toml``. That is over the 10,000 s budget, and the list of open items (signoff/pending) carries
 it.
 
