@@ -557,6 +557,6 @@ Logic's output budget
      - Covered by
    * - L1
      - breaks the residual offset at ss_cold and sf_cold
-     - Outputs at the SDC's 2.0 ns: trim lines and D nodes unsettled at SE, codes of 16 instead of 8.
+     - Outputs at the SDC's 2.0 ns: trim lines and D nodes unsettled at SE, code 16 found for 8.
      - Faster trim decode and line drivers; output budget 1.2 ns.
      - Row ``residual_offset_late_outputs``.
