@@ -142,8 +142,7 @@ def test_outputs_settled_after_the_rising_edge():
 
 
 def test_outputs_settled_takes_the_latest_output_in_either_order():
-    early_then_late = logic_outputs({"cal": ([5.9], []), "trim5": ([], [])})
-    early_then_late["trim5"] = logic_outputs({"trim5": ([16.3], [])})["trim5"]
+    early_then_late = logic_outputs({"cal": ([5.9], []), "trim5": ([16.3], [])})
     late_then_early = logic_outputs({"cal": ([6.3], []), "trim5": ([15.9], [])})
     for signals in (early_then_late, late_then_early):
         for names in (["cal", "trim5"], ["trim5", "cal"]):

@@ -79,16 +79,12 @@ def outputs_settled(wave, vdd, names):
     time, edges = wave["time"], clock_edges(wave, vdd)
     if not edges:
         raise MeasureError("the clock never rises")
-    latest = None
-    for start, end in zip(edges, edges[1:] + [time[-1]]):
-        for name in names:
-            for rising in (True, False):
-                for when in crossings(time, wave[name], vdd / 2, rising):
-                    if start < when < end and (latest is None or when - start > latest):
-                        latest = when - start
-    if latest is None:
+    after_edge = [when - edges[bisect.bisect_left(edges, when) - 1]
+                  for name in names for rising in (True, False)
+                  for when in crossings(time, wave[name], vdd / 2, rising) if when > edges[0]]
+    if not after_edge:
         raise MeasureError(f"none of {', '.join(names)} changes after a rising clock edge")
-    return latest * 1e9
+    return max(after_edge) * 1e9
 
 
 def _nearest(times, target, tolerance, what):

@@ -26,7 +26,8 @@ LOGIC_OUTPUTS = ["cal", "cs0", "ready", "trim0", "trim1", "trim2", "trim3", "tri
 
 def calibration_late(table, vdd):
     signals = wave.read(table, ["clk", "rst_n", *LOGIC_OUTPUTS])
-    return {**calibration(table, vdd), "outputs_settled_ns": measure.outputs_settled(signals, vdd, LOGIC_OUTPUTS)}
+    return {"cycles": measure.calibration_cycles(signals, vdd),
+            "outputs_settled_ns": measure.outputs_settled(signals, vdd, LOGIC_OUTPUTS)}
 
 
 BENCHES = {"checkerboard": checkerboard, "calibration": calibration, "calibration_late": calibration_late}
